@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan of the modulator was reviewed by reading before any circuit was drawn, and again in a
+second round. Each finding below names the failing case that was shown, how severe it is, the fix
+or the reason for none, and the bench or row that covers it. Status says whether the covering
+test runs today. Nothing in this table was closed by easing a limit.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 9 28 24 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - With the input resistance near 1/(2 gm1), the memory drain moves by i (Rin_A + Rin_B)
+       between sample and hold, giving 3 to 5% transmission error per S/H. Feedback branches
+       that carry part of the sample give an output gain near 0.45.
+     - serious
+     - Virtual-ground memory cell. A local amplifier holds X at vx and drives the memory gate,
+       so the whole sample flows into the memory NMOS, whose held drain current is the output.
+       Rin is held under 30 ohm over J ± 90 uA.
+     - fmc_loop.rin_ohm (own row fmc_rin), sh_transfer.error_pct, dc_corners
+     - runs
+   * - R2
+     - A constant-gm bias moves the DAC full scale from 13 to 52 uA over the corners, so the
+       20 uA tone overloads the loop and the dc error reaches 0.5.
+     - serious
+     - Full scale is mirrored from the host's iref (14 uA) by unit ratios. No trim.
+     - dac.fs_error_pct (own row dac_full_scale) at every corner, dc_corners
+     - runs
+   * - R3
+     - In phi2 the input and DAC currents have no path and charge the pins by up to 0.6 V.
+     - moderate
+     - In phi2 the pins, both DACs and the integrator-1 copy are steered to a dump node held
+       at vx.
+     - modulator_dc.pin_swing_mv (own row pin_swing)
+     - runs
+   * - R4
+     - S/H benches at ±20 uA miss integrator 1's ±90 uA range and 48 uA steps, where the
+       memory gm is 0.63 of its value at J.
+     - serious
+     - settle_ns includes the 48 uA steps ending at ±89 uA (±22 uA in integrator 2), and the
+       loop is checked at J - 90, J and J + 90 uA.
+     - sh_step, fmc_loop
+     - runs
+   * - R5
+     - The noise budget counted only the memory device and missed 6 nA at ff_hot.
+     - serious
+     - Budget at ff_hot with about 7 pF per integrator-1 memory gate. The noise bench counts
+       every device on the summing node once (source, DAC1, the holding S/H).
+     - noise.inband_na
+     - runs
+   * - R6
+     - A separate output device and full-range branches need 2.8 mW.
+     - serious
+     - The memory transistor is the output, and integrator 2 runs at a quarter of the current.
+     - analog_power, per-block avdd currents printed by modulator_dc
+     - runs
+   * - R7
+     - 27 to 36 whole-circuit runs of 10 to 17 CPU-minutes each do not fit CI.
+     - serious
+     - Own inverters for clocks, the comparator fault aimed at the short quantizer bench, and
+       the run time measured and stated in the README.
+     - run times in the README
+     - runs
+   * - R8
+     - A comparator released at phi1 fall commits before its input is valid, and a dvdd/2
+       crossing reads as resolved after a few millivolts.
+     - moderate
+     - The comparator input is a copy from the S/H-A2 memory gate, reset in phi1 and released
+       at phi2 rise. resolve_ns is taken to 0.1 or 0.9 dvdd, held until phi2 falls, with the
+       register's D pin as load. The inputs are crossed because each cell inverts.
+     - quantizer.resolve_ns
+     - runs
+   * - R9
+     - With the input node at the memory Vgs, the node falls below a 0.4 V DAC stack at the
+       lowest memory current, so the DAC current depends on the sign of the state.
+     - moderate
+     - X is held at vx, and the DAC sink stack fits in 0.25 V under vx.
+     - dac.compliance_pct (own row dac_compliance)
+     - runs
+   * - R10
+     - A planted DAC fault could not move the model, which characterised the dac_unit leaf.
+     - moderate
+     - dac1 and dac2 are subcircuits of the top, and the model must characterise those
+       instances.
+     - fault with fails = "spec:model_sndr"
+     - model not built, listed in signoff/pending
+   * - R11
+     - Transmission gates were claimed dead at 1.14 V from thresholds of another process.
+     - checked, not a fault
+     - None. The kit gives Vtn = 0.29 V and abs(Vtp) = 0.43 V at ss and -40 C. The steering
+       switches at vx are single NMOS devices with over 0.6 V of drive.
+     - sh_step at ss_cold, which includes switch resistance
+     - runs
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 9 28 24 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - sh_transmission and sh_settling must hold for the extracted S/H, but they are locked in
+       a configuration of kind models, which judges schematics. A layout that adds 5 ns and
+       0.1% would pass unseen.
+     - serious
+     - Both rows get locked, at all three corners, in the S/H's own configuration of kind
+       analog when the layout is drawn. Until then every sidsm figure is labelled schematic.
+     - signoff/sample_hold.toml with the layout
+     - layout not built, listed in signoff/pending
+   * - S2
+     - A start-up figure that waits for quantities to stop moving passes when a memory cell or
+       bias latches in a dead state.
+     - serious
+     - bias_startup compares the ramped run with a run started at the working point: both
+       integrator supply currents and vx within 1%, and every X node within 10 mV of vx at
+       each phase end, with clocks running and iref present. A run that does not reach them
+       prints 1000 us.
+     - bias_startup.settle_us
+     - runs
+   * - S3
+     - Stability was shown only for integrator 1's memory cells. Integrator 2 cells run at
+       38.5 uA with a different amplifier current, and the dump node has its own loop.
+     - moderate
+     - phase_margin_deg is the worst over both cell types at J - 90, J, J + 90 uA and
+       J2 - 22, J2, J2 + 22 uA.
+     - fmc_loop.phase_margin_deg
+     - runs; the dump loop is reported in doc/failures.rst
+   * - S4
+     - The model's SNDR leaves out the continuous in-band noise, so it can print 64.3 dB
+       where the circuit reaches 63.8 dB.
+     - serious
+     - The model must take both parts of inband_na and inject the continuous part at its
+       input with its in-band spectrum, so that its total noise equals inband_na.
+     - model_sndr
+     - model not built, the rule is in its signoff/pending row

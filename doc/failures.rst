@@ -1,0 +1,62 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was built, with its cause and the fix. Figures are
+from the schematic at tt unless the entry says otherwise.
+
+Wide single-finger devices carry the wrong current
+--------------------------------------------------
+A PMOS of W/L 32u/0.5u drawn as one finger carried 37 uA where 16u/0.5u carried 88 uA (ss, -40 C),
+and an NMOS of 32u/0.5u with one finger carried 1.32 times as much as the same width in four
+fingers (tt). The kit's PSP binning does not hold past about 10 um a finger. Every device is
+now drawn with fingers of at most 8 um, and the devices of one mirror share one finger width.
+
+First memory cell: amplifier gain too low
+-----------------------------------------
+The first feedback memory cell had a single-stage amplifier with an NMOS mirror load and a DC
+gain of 15 to 20. Its input resistance reached 60 ohm at J - 90 uA and 168 ohm in integrator 2,
+and the S/H transmission error was 1.05%. A wide-swing cascode on the load raised the gain to
+about 50 and brought the error to 0.005%.
+
+Memory capacitor of 7 pF out of reach
+-------------------------------------
+With 7 pF on each memory gate the loop could not reach 0.1% within 40 ns with a usable phase
+margin. The capacitor is 3 pF in series with the zero resistor, and the loop's own bandwidth
+sets the sampled noise. The noise row shows what this costs.
+
+S/H-B1 loses its margin without the pins
+----------------------------------------
+S/H-A1 samples with the 2 pF input pins on its X node, but S/H-B1 samples in phi2 with the pins
+on the dump, and its loop crossed at a higher frequency with about 30 degrees of margin. A
+0.8 pF MIM on each integrator-1 X node keeps the crossover of both cells close. Integrator 2
+has no such capacitor, because its cells settle on the small node.
+
+Settling read from inside the opening edge
+------------------------------------------
+settle_ns first took the final gate voltage at the 50% (then 90%) point of the falling sampling
+control. The control overshoots by about 20 mV before it falls, and the edge kicks the memory
+gate through the switch overlap by 2 to 4% of a small step, so every case read as never
+settled. The final value is now taken where the control first leaves its plateau.
+
+Amplifier offsets between S/H-A and S/H-B
+-----------------------------------------
+The two cells of an integrator share one X node, and each cell's amplifier holds X at vx plus
+its own offset. With about 110 uS of conductance at X, a few millivolts of offset difference
+change the held current by about 1 uA a cycle, which the loop reads as an input offset. At tt
+with three mismatch samples the mean error at +0.25 of full scale was 0.012, 0.05 and 0.078
+(nominal 0.007).
+
+Transient step capped at 0.2 ns
+-------------------------------
+The whole-circuit transient was first run with a 0.2 ns print step, which ngspice also takes
+as its largest internal step, so a period cost about 490 time points and 5 s of CPU. With a
+2 ns print step the truncation-error control sets the step (about 330 points a period, 3 s of
+CPU) and the bitstream is unchanged.
+
+Noise bench read the instantaneous gate voltage
+-----------------------------------------------
+The first noise estimate integrated the output noise at the memory gate itself and gave about
+580 nA sampled per S/H. At high frequency that node sees the zero resistor's noise across the
+memory transistor's gate capacitance only, which the hold does not keep: when the switch opens,
+charge is shared with the memory capacitor. The sampled quantity is the voltage across the
+memory capacitor.
