@@ -14,6 +14,10 @@ iref 0 iref dc {iref_nominal}
 rref iref 0 10meg
 cref iref 0 1p
 xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+* sinks meant for integrator 2 and the comparator, which are not in this bench
+vsink2a ib2a avdd 0
+vsink2b ib2b avdd 0
+vsinkcmp ibcmp avdd 0
 xdump avdd 0 vx ibdump dump dump
 
 * phase levels, set per state by alter
@@ -75,12 +79,12 @@ vmeterp mp 0 dc 0.45 ac 1
 vmetern mn 0 0.45
 vdumpc dumpc 0 0.45
 hcontinuous continuous 0 poly(2) vmeterp vmetern 0 0.5 -0.5
-ibiasc1 ib1ac avdd 0
-ibiasc2 ib1bc avdd 0
-ibiasc3 ib2ac avdd 0
-ibiasc4 ib2bc avdd 0
-ibiasc5 ibcmpc avdd 0
-ibiasc6 ibdumpc avdd 0
+vbiasc1 ib1ac avdd 0
+vbiasc2 ib1bc avdd 0
+vbiasc3 ib2ac avdd 0
+vbiasc4 ib2bc avdd 0
+vbiasc5 ibcmpc avdd 0
+vbiasc6 ibdumpc avdd 0
 
 * held value: the gate less the zero-resistor node, because the charge on the memory
 * capacitor, not the instantaneous gate voltage, is what the opening switch keeps

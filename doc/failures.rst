@@ -20,9 +20,11 @@ about 50 and brought the error to 0.005%.
 
 Memory capacitor of 7 pF out of reach
 -------------------------------------
-With 7 pF on each memory gate the loop could not reach 0.1% within 40 ns with a usable phase
-margin. The capacitor is 3 pF in series with the zero resistor, and the loop's own bandwidth
-sets the sampled noise. The noise row shows what this costs.
+With 7 pF on each memory gate the first loop could not reach 0.1% within 40 ns with a usable
+phase margin, and the first cut used 1.2 pF. Once the memory device was cascoded, the loop
+needed its zero lower again, and the capacitor is now 6.5 pF in series with the zero
+resistor. The int1 steps of 48 uA that end at ±89 uA still keep a slow tail below that zero,
+and sh_step misses 40 ns.
 
 S/H-B1 loses its margin without the pins
 ----------------------------------------
@@ -44,7 +46,22 @@ The two cells of an integrator share one X node, and each cell's amplifier holds
 its own offset. With about 110 uS of conductance at X, a few millivolts of offset difference
 change the held current by about 1 uA a cycle, which the loop reads as an input offset. At tt
 with three mismatch samples the mean error at +0.25 of full scale was 0.012, 0.05 and 0.078
-(nominal 0.007).
+(nominal 0.007). A cascode NMOS between the memory drain and X cut the conductance at X from
+118 uS to 9.6 uS, and the held-current change from 119 to 10.5 nA for each millivolt of offset.
+
+Common mode integrated without bound
+------------------------------------
+With the cascoded cell, two of nine mismatch runs at tt still failed. The gates of S/H-A1 fell
+and those of S/H-B1 rose by about 0.7 mV a period in step, until S/H-A1 cut off near period
+100 and its X node left vx by 80 mV. Each integrator has unity gain for the common mode too,
+so any common-mode error accumulates. About 1 uA a period is the size that the mismatch
+between the DAC units' sources and sinks gives, but the source of the drift was not isolated
+by a separate run. The cmff cell now
+holds a common-mode feedback pair that compares the held S/H-B gates with the zero-state level
+vgj and injects the difference into both X nodes while S/H-A samples, which makes the
+integrators leak a few percent a period in common mode only. The nine runs then gave mean
+errors from 0.0006 to 0.011. The injected currents are 7 uA at balance, so their p-to-n
+mismatch stays near 0.1 uA of differential offset.
 
 Transient step capped at 0.2 ns
 -------------------------------
