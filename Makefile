@@ -24,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # the whole modulator at tt and +0.25 of full scale
 run: deps netlists
-	signoff sim signoff/sidsm.toml modulator_dc --corner tt --at dcin=0.25
+	signoff sim signoff/sidsm.toml modulator_dc --corner tt --at dcin=0.25 --samples 0
 
 test: deps
 	python3 -m pytest -q tests

@@ -3,8 +3,8 @@ Design review
 
 The plan of the modulator was reviewed by reading before any circuit was drawn, and again in a
 second round. Each finding below names the failing case that was shown, how severe it is, the fix
-or the reason for none, and the bench or row that covers it. Status says whether the covering
-test runs today. Nothing in this table was closed by easing a limit.
+or the reason for none, and the bench or row that covers it. Status says how the covering test
+stands in the sign-off run named in the README. Nothing in this table was closed by easing a limit.
 
 First review
 ------------
@@ -28,21 +28,21 @@ First review
        so the whole sample flows into the memory NMOS, whose held drain current is the output.
        Rin is held under 30 ohm over J ± 90 uA.
      - fmc_loop.rin_ohm (own row fmc_rin), sh_transfer.error_pct, dc_corners
-     - runs
+     - met at tt; misses at ss_cold and ff_hot are listed in signoff/pending
    * - R2
      - A constant-gm bias moves the DAC full scale from 13 to 52 uA over the corners, so the
        20 uA tone overloads the loop and the dc error reaches 0.5.
      - serious
      - Full scale is mirrored from the host's iref (14 uA) by unit ratios. No trim.
      - dac.fs_error_pct (own row dac_full_scale) at every corner, dc_corners
-     - runs
+     - dac_full_scale met at the three corners
    * - R3
      - In phi2 the input and DAC currents have no path and charge the pins by up to 0.6 V.
      - moderate
      - In phi2 the pins, both DACs and the integrator-1 copy are steered to a dump node held
        at vx.
      - modulator_dc.pin_swing_mv (own row pin_swing)
-     - runs
+     - missed, listed
    * - R4
      - S/H benches at ±20 uA miss integrator 1's ±90 uA range and 48 uA steps, where the
        memory gm is 0.63 of its value at J.
@@ -50,27 +50,27 @@ First review
      - settle_ns includes the 48 uA steps ending at ±89 uA (±22 uA in integrator 2), and the
        loop is checked at J - 90, J and J + 90 uA.
      - sh_step, fmc_loop
-     - runs
+     - sh_step missed, fmc_loop met at tt only; listed
    * - R5
      - The noise budget counted only the memory device and missed 6 nA at ff_hot.
      - serious
      - Budget at ff_hot with about 7 pF per integrator-1 memory gate. The noise bench counts
        every device on the summing node once (source, DAC1, the holding S/H).
      - noise.inband_na
-     - runs
+     - missed, listed
    * - R6
      - A separate output device and full-range branches need 2.8 mW.
      - serious
      - The memory transistor is the output, and integrator 2 runs at a quarter of the current.
      - analog_power, per-block avdd currents printed by modulator_dc
-     - runs
+     - analog_power met
    * - R7
      - 27 to 36 whole-circuit runs of 10 to 17 CPU-minutes each do not fit CI.
      - serious
      - Own inverters for clocks, the comparator fault aimed at the short quantizer bench, and
        the run time measured and stated in the README.
      - run times in the README
-     - runs
+     - measured; CI takes longer than the estimate
    * - R8
      - A comparator released at phi1 fall commits before its input is valid, and a dvdd/2
        crossing reads as resolved after a few millivolts.
@@ -79,14 +79,14 @@ First review
        at phi2 rise. resolve_ns is taken to 0.1 or 0.9 dvdd, held until phi2 falls, with the
        register's D pin as load. The inputs are crossed because each cell inverts.
      - quantizer.resolve_ns
-     - runs
+     - met at the three corners
    * - R9
      - With the input node at the memory Vgs, the node falls below a 0.4 V DAC stack at the
        lowest memory current, so the DAC current depends on the sign of the state.
      - moderate
      - X is held at vx, and the DAC sink stack fits in 0.25 V under vx.
      - dac.compliance_pct (own row dac_compliance)
-     - runs
+     - met at the three corners
    * - R10
      - A planted DAC fault could not move the model, which characterised the dac_unit leaf.
      - moderate
@@ -100,7 +100,7 @@ First review
      - None. The kit gives Vtn = 0.29 V and abs(Vtp) = 0.43 V at ss and -40 C. The steering
        switches at vx are single NMOS devices with over 0.6 V of drive.
      - sh_step at ss_cold, which includes switch resistance
-     - runs
+     - runs; sh_step misses for its slow tail, not for the switches
 
 Second review
 -------------
@@ -133,7 +133,7 @@ Second review
        each phase end, with clocks running and iref present. A run that does not reach them
        prints 1000 us.
      - bias_startup.settle_us
-     - runs
+     - met except at ss_cold with the 10 us ramp, which is listed
    * - S3
      - Stability was shown only for integrator 1's memory cells. Integrator 2 cells run at
        38.5 uA with a different amplifier current, and the dump node has its own loop.
@@ -141,7 +141,7 @@ Second review
      - phase_margin_deg is the worst over both cell types at J - 90, J, J + 90 uA and
        J2 - 22, J2, J2 + 22 uA.
      - fmc_loop.phase_margin_deg
-     - runs; the dump loop is reported in doc/failures.rst
+     - runs, met at tt; the dump loop has no bench yet and is listed as dump_stability
    * - S4
      - The model's SNDR leaves out the continuous in-band noise, so it can print 64.3 dB
        where the circuit reaches 63.8 dB.

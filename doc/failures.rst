@@ -77,3 +77,11 @@ The first noise estimate integrated the output noise at the memory gate itself a
 memory transistor's gate capacitance only, which the hold does not keep: when the switch opens,
 charge is shared with the memory capacitor. The sampled quantity is the voltage across the
 memory capacitor.
+
+Time step too small at reltol 1e-3
+----------------------------------
+With reltol at 1e-3 the whole-circuit runs took half the CPU time and gave the same bits over
+30 periods, but in a whole sign-off run seven of eighteen modulator runs and one start-up run
+stopped with a time step too small (at a pin node or a bias node). More Newton iterations
+(itl4 = 100) did not help; a tighter charge tolerance or reltol 2e-4 passed the one case that
+was tried again. The runs keep reltol at 1e-4, where none of the eighteen failed.

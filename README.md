@@ -25,10 +25,45 @@ sample flows into the memory transistor.
 
 ## Results
 
-Every figure names its bench, corner and view. No layout exists yet, so every figure is from
-the schematic (leaf cells with estimated wire loads and kit junction areas).
+The figures below come from one `signoff run signoff/sidsm.toml` on a clean clone of commit
+9e8379b, with an empty HOME, as CI runs it. No layout exists yet, so every figure is from the schematic: leaf cells with the kit's junction
+areas and estimated wire loads. Each entry is the worst over the row's inputs (dcin, ramp time)
+at that corner, and at tt also over the three fixed-seed mismatch samples where the row has
+them. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors and capacitors
+wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` are not met yet.
 
-RESULTS_TABLE
+| row | bench.figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| dc_typical | modulator_dc.mean_error, 3 mismatch samples | 0.02 max | 0.0138 | | | met |
+| dc_corners | modulator_dc.mean_error | 0.02 max | 0.0008 | 0.0319 | 0.0002 | missed at ss_cold |
+| analog_power | modulator_dc.analog_power_mw | 2.5 mW max | 1.92 | | | met |
+| sh_transmission | sh_transfer.error_pct (schematic, not yet extracted) | 0.5% max | 0.12 | 1.34 | 0.17 | missed at ss_cold |
+| sh_settling | sh_step.settle_ns (schematic, not yet extracted) | 40 ns max | 45.5 | 45.5 | 45.6 | missed |
+| quantizer_resolve | quantizer.resolve_ns | 20 ns max | 0.86 | 1.07 | 0.79 | met |
+| noise | noise.inband_na | 6 nA max (4 stretch) | 6.84 | 5.42 | 8.11 | missed at tt and ff_hot |
+| fmc_stability | fmc_loop.phase_margin_deg | 60 deg min | 60.8 | 43.1 | 52.1 | missed at ss_cold and ff_hot |
+| bias_startup | bias_startup.settle_us, 10 ns and 10 us ramps | 5 us max | 2.28 | 5.87 | 1.70 | missed at ss_cold, 10 us ramp |
+| fmc_rin (own) | fmc_loop.rin_ohm | 30 ohm max | 29.2 | 23.2 | 69.7 | missed at ff_hot |
+| dac_full_scale (own) | dac.fs_error_pct | 1% max | 0.24 | 0.35 | 0.12 | met |
+| dac_compliance (own) | dac.compliance_pct | 0.1% max | 0.092 | 0.080 | 0.097 | met |
+| pin_swing (own) | modulator_dc.pin_swing_mv | 20 mV max | 38.8 | 91.3 | 105.9 | missed |
+
+The model, decimator and flow rows have no bench yet. At tt and +0.25 of full scale the avdd
+current splits as follows (modulator_dc, schematic, same run):
+
+| block | avdd current (uA) |
+|---|---|
+| integrator 1 | 1102 |
+| integrator 2 | 283 |
+| dac1 and dac2 | 68 |
+| dump | 49 |
+| comparator | 41 |
+| bias | 59 |
+| total (1.92 mW) | 1602 |
+
+The noise figure is an estimate from .noise with kT/C folding: the sampled variance of S/H-A1
+and S/H-B1 in their sampling states, times 2 BW/fs, plus the continuous in-band noise that dac1,
+its bias and the pin sources put into the summing node.
 
 ## Set-up and use
 
@@ -47,8 +82,9 @@ them:
 
     make check
 
-Both commands install the Python packages of `requirements.txt` first. `make check` takes
-about CHECK_MINUTES minutes on 8 cores.
+Both commands install the Python packages of `requirements.txt` first (numpy, scipy and
+pytest from PyPI). `make run` takes about 20 minutes, `make check` about 70 minutes on
+8 cores.
 
 ## Layout of the tree
 
@@ -56,7 +92,7 @@ about CHECK_MINUTES minutes on 8 cores.
 |---|---|
 | xschem/ | leaf cells: fmc, cmff, xbias, dac_unit, dump, comparator, bias, clockgen |
 | scripts/schematics/ | the generator of the leaf schematics (they are not edited by hand) |
-| spice/ | sample_hold, integrator and the top level sidsm |
+| spice/ | sample_hold, integrator, the steering switches and the top level sidsm |
 | benches/ | one ngspice deck a bench |
 | scripts/measure.py | the figures that the benches' waveforms give (mean error, settling, resolve time, noise, start-up) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
@@ -65,7 +101,16 @@ about CHECK_MINUTES minutes on 8 cores.
 
 ## Run time
 
-CPU_TIME_TEXT
+One whole-circuit run (modulator_dc, 263 periods) took 20 minutes at tt, 21 to 23 minutes at
+ss_cold and 25 minutes at ff_hot, each on one core at full load while eight ran at once (the
+run folders of the sign-off run above). That whole run, `.ci/run` on a clean clone with 8
+cores, took 70 minutes of wall time and 468 CPU-minutes.
+
+An estimate made before the circuit existed put a run at 10 to 12 CPU-minutes and CI at about
+35 minutes on 8 cores. The circuit came out larger (about 500 transistors with the cascoded memory cells and the
+common-mode feedback), and the runs keep reltol at 1e-4: at 1e-3 they took half the time, but
+seven of eighteen whole-circuit runs stopped with a time step too small. On a machine with 2
+cores, CI would take about four times as long and would not fit in two hours.
 
 ## Status
 
