@@ -73,9 +73,13 @@ every row of the specification; only a run whose last line is `SIGNOFF PASS` is 
 A run that ends in `SIGNOFF OPEN` has failed only on the rows listed in `signoff/pending`.
 
 The main job runs the whole modulator at the typical corner at +0.25 of full scale and prints
-the bitstream mean (`bit_mean`) and the analog power:
+the bitstream mean (`bit_mean`, 0.2508 in the run above) and the analog power
+(`analog_power_mw`, 1.92):
 
     make run
+
+It also judges the rows that the run measures, and exits non-zero while one of them is
+missed (pin_swing today).
 
 The tests (measurement code, the whole sign-off run and the list of open items), as CI runs
 them:
@@ -83,7 +87,7 @@ them:
     make check
 
 Both commands install the Python packages of `requirements.txt` first (numpy, scipy and
-pytest from PyPI). `make run` takes about 20 minutes, `make check` about 70 minutes on
+pytest from PyPI). `make run` takes about 23 minutes, `make check` about 70 minutes on
 8 cores.
 
 ## Layout of the tree
