@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuit was built, with its cause and the fix. Figures are
-from the schematic at tt unless the entry says otherwise.
+from the schematic at tt unless the entry says otherwise. Block figures come from scratch decks
+and from `signoff sim signoff/sidsm.toml BENCH --corner tt` runs made while each cell was sized;
+whole-circuit figures come from modulator_dc runs at tt, and the reltol entry from the sign-off
+runs named in the README.
 
 Wide single-finger devices carry the wrong current
 --------------------------------------------------
