@@ -11,19 +11,22 @@ vtap_cmp avdd avdd_cmp 0
 vtap_bias avdd avdd_bias 0
 
 * bias and clocks
-xbias avdd_bias avss iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd_bias avss iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd dvss phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstb clockgen
 xdump avdd_dump avss vx ibdump dump dump
 
-* integrator 1's X nodes get 0.8 pF so that S/H-B1, sampling without the pins, keeps its phase margin
-xcx1p x1p avss cap_cmim w=23u l=23u m=1
-xcx1n x1n avss cap_cmim w=23u l=23u m=1
+* integrator 1's X nodes take a pin-sized capacitor in phi2, so that S/H-B1 samples on the
+* same node capacitance as S/H-A1 and both memory loops cross over together
+xcdp cdp avss cap_cmim w=36u l=36u m=1
+xcdn cdn avss cap_cmim w=36u l=36u m=1
+xsdp x1p dump cdp c1b c1 avss steer
+xsdn x1n dump cdn c1b c1 avss steer
 
 * integrator 1 takes the pins and dac1, and its S/H-B copy feeds integrator 2
 * copies that nothing reads cancel on the dump
-xint1 avdd_int1 avss dvdd dvss x1p x1n s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vcrf
+xint1 avdd_int1 avss dvdd dvss x1p x1n s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vz
 + dump dump cb1p cb1n integrator
-xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vcrf
+xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vz
 + ca2p ca2n dump dump integrator
 
 * summing nodes in phi1, dump otherwise
