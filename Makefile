@@ -1,17 +1,28 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+# the environment may name another kit, and the kit's xschemrc reads PDK
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# signoff runs the benches' post lines with the first python3 on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists run test signoff check clean
+.PHONY: all venv netlists run sim test signoff crossings check clean
 
 all: netlists
 
-deps:
-	python3 -m pip install -q -r requirements.txt
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -22,21 +33,38 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
+build/sample_hold.spice: spice/sample_hold.spice build/xschem/fmc.spice build/xschem/cmff.spice build/xschem/xbias.spice
+	cat $^ > $@
+
 # the whole modulator at tt and +0.25 of full scale
-run: deps netlists
+run: venv netlists
 	signoff sim signoff/sidsm.toml modulator_dc --corner tt --at dcin=0.25 --samples 0
 
-test: deps
-	python3 -m pytest -q tests
+# one bench at one corner, e.g. make sim BENCH=quantizer CORNER=ss_cold
+sim: venv netlists
+	@test -n "$(BENCH)" || { echo "name a bench: make sim BENCH=quantizer CORNER=tt"; exit 2; }
+	signoff sim signoff/sidsm.toml $(BENCH) --corner $(or $(CORNER),tt) $(SIMFLAGS)
 
-signoff: deps netlists
-	signoff run signoff/sidsm.toml
+# each block's shortest bench at the corner crossings, outside CI, into build/crossings.md
+crossings: venv netlists
+	$(PYTHON) scripts/crossings.py $(if $(BENCH),--bench $(BENCH)) $(if $(CORNER),--corner $(CORNER)) -- $(SIMFLAGS)
 
-# what CI runs: tests, the whole sign-off, and the list of what is still open
-check: deps netlists
-	python3 -m pytest -q tests
-	signoff run signoff/sidsm.toml; status=$$?; \
-	  echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv netlists build/sample_hold.spice
+	status=0; \
+	signoff run signoff/sidsm.toml || status=1; \
+	signoff run signoff/sample_hold.toml || status=1; \
+	exit $$status
+
+# what CI runs: tests, both sign-off runs, and the list of what is still open
+check: venv netlists build/sample_hold.spice
+	$(PYTHON) -m pytest -q tests
+	status=0; \
+	signoff run signoff/sidsm.toml || status=1; \
+	signoff run signoff/sample_hold.toml || status=1; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -23,6 +23,43 @@ sample flows into the memory transistor.
    bias: iref (14 uA) -> J, DAC units, vx, vcrf        clockgen: phi1, phi2 -> switch phases
 ```
 
+## Ports
+
+The top cell is `sidsm` (spice/sidsm.spice).
+
+| port | direction | function |
+|---|---|---|
+| avdd, avss | supply | analog supply, 1.14 to 1.32 V |
+| dvdd, dvss | supply | clock generator, register and DAC drivers (corner parameter dvdd) |
+| iinp, iinn | in | current i into iinp and -i into iinn, abs(i) up to 20 uA, both pins held at vx |
+| iref | in | 14 uA into the pin from the host's reference, which sets full scale (±28 uA) |
+| phi1, phi2 | in | non-overlapping 10.24 MHz phases at dvdd levels |
+| rst | in | active high for at least 4 periods, clears the register and starts both integrators from zero |
+| bs | out | bitstream, 1 when +FS is fed back, changes at phi2 fall |
+
+## Cells
+
+The leaf cells are xschem schematics and are edited in xschem. `make netlists` writes their
+netlists into build/xschem/. The levels above them are hand-written SPICE.
+
+| cell | source | function |
+|---|---|---|
+| fmc | xschem/fmc.sch | feedback memory cell: memory NMOS with its cascode and capacitor, the amplifier with its feedback resistor, sampling and output switches |
+| cmff | xschem/cmff.sch | 0.125 copy of the held differential current, with common-mode feed-forward |
+| xbias | xschem/xbias.sch | cross-connected J bias of the two memory cells of one S/H |
+| dac_unit | xschem/dac_unit.sch | 1-bit cascoded current DAC unit, ±7 uA, with its sink stack under vx |
+| dump | xschem/dump.sch | low-impedance node held at vx, which takes the pins, the DACs and unused copies outside phi1 |
+| comparator | xschem/comparator.sch | current comparator with reset, low-impedance inputs and regeneration |
+| bias | xschem/bias.sch | iref mirrors for J, the DAC units, the comparator and the dump, and the levels vx and vcrf |
+| clockgen | xschem/clockgen.sch | switch phases, comparator reset and register clock from phi1, phi2 and rst, on dvdd |
+| sample_hold | spice/sample_hold.spice | two fmc, their xbias, the cmff copy and the bias filter capacitors |
+| integrator | spice/integrator.spice | S/H-A and S/H-B on one pair of X nodes, with the common-mode feedback from S/H-B |
+| steer | spice/steer.spice | NMOS pair that sends a current to a summing node in phi1 and to the dump node otherwise |
+| sidsm | spice/sidsm.spice | top cell: bias, clocks, both integrators, dac1 (four units), dac2 (one unit), dump, comparator, register (sg13g2_dfrbp_1) and DAC drivers |
+
+The sample-and-hold has its own configuration, signoff/sample_hold.toml, which simulates
+build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and xbias netlists.
+
 ## Results
 
 The figures below come from one `signoff run signoff/sidsm.toml` on a clean clone of commit
@@ -68,9 +105,10 @@ its bias and the pin sources put into the summing node.
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, GNU make,
-Python 3 with pip, and `signoff`, the project's sign-off tool, on the PATH. `signoff` judges
-every row of the specification; only a run whose last line is `SIGNOFF PASS` is signed off.
-A run that ends in `SIGNOFF OPEN` has failed only on the rows listed in `signoff/pending`.
+Python 3 with its venv module, and `signoff`, the project's sign-off tool, on the PATH.
+`signoff` judges every row of the specification; only a run whose last line is
+`SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the rows
+listed in `signoff/pending`.
 
 The main job runs the whole modulator at the typical corner at +0.25 of full scale and prints
 the bitstream mean (`bit_mean`, 0.2508 in the run above) and the analog power
@@ -81,26 +119,52 @@ the bitstream mean (`bit_mean`, 0.2508 in the run above) and the analog power
 It also judges the rows that the run measures, and exits non-zero while one of them is
 missed (pin_swing today).
 
-The tests (measurement code, the whole sign-off run and the list of open items), as CI runs
-them:
+The tests, as CI runs them, are the pytest tests of the scripts, the whole sign-off run of
+sidsm and that of the sample-and-hold, and the list of open items:
 
     make check
 
-Both commands install the Python packages of `requirements.txt` first (numpy, scipy and
-pytest from PyPI). `make run` takes about 23 minutes, `make check` about 70 minutes on
-8 cores.
+Both sign-off runs go ahead when the first fails, and the command exits non-zero when either
+fails. While a block is being worked on, one bench runs at one corner (tt when CORNER is left
+out, and SIMFLAGS passes further options to `signoff sim`, such as `-j 2`):
+
+    make sim BENCH=quantizer CORNER=ss_cold
+
+`make run` takes about 23 minutes, and the sidsm sign-off run in `make check` about
+70 minutes on 8 cores. The sample-and-hold run took 80 seconds on 2 cores.
+
+The Python packages of `requirements.txt` (numpy, scipy and pytest, from PyPI) are installed
+into a virtual environment, build/venv, which `make venv` creates and every target that needs
+it makes first. The Makefile runs its Python commands with that environment's python. It also
+puts build/venv/bin first on the PATH of its recipes, because signoff runs each bench's
+post-processing line (`python3 scripts/measure.py ...`) with the first python3 on the PATH.
+A `signoff` command typed outside make needs the same, for example after
+`. build/venv/bin/activate`.
+
+Before the corners count as closed, each block's shortest bench runs outside CI at the
+crossings that the supply and temperature ranges allow: ss at 1.14 V and 85 C, ff at 1.14 V
+and 85 C, ff at 1.32 V and -40 C, ss_cold with the resistors and capacitors at bcs, and
+ff_hot with them at wcs. scripts/crossings.toml adds these corners to the sidsm configuration,
+and
+
+    make crossings
+
+runs quantizer, dac, fmc_loop, sh_step and sh_transfer at each of them, keeps each run's
+output in build/crossings/ and writes the figures and rows into build/crossings.md. BENCH and
+CORNER narrow it to one bench or one crossing. It exits non-zero when a run fails or misses a
+row.
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
 | xschem/ | leaf cells: fmc, cmff, xbias, dac_unit, dump, comparator, bias, clockgen |
-| scripts/schematics/ | the generator of the leaf schematics (they are not edited by hand) |
 | spice/ | sample_hold, integrator, the steering switches and the top level sidsm |
 | benches/ | one ngspice deck a bench |
 | scripts/measure.py | the figures that the benches' waveforms give (mean error, settling, resolve time, noise, start-up) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests and the planted faults |
+| scripts/crossings.py, scripts/crossings.toml | the corner crossings and the runner behind `make crossings` |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design review and design failures |
 
 ## Run time
