@@ -71,7 +71,7 @@ def write_table(path, logs, corners):
     results = {}
     for bench in BENCHES:
         for corner in corners:
-            log = logs / f"{bench}.{corner}.log"
+            log = logs / f"{bench}.{corner}.txt"
             results[bench, corner] = read_log(log) if log.exists() else None
 
     header = "| bench | block | {} |\n|---|---|{}\n".format(" | ".join(corners), "---|" * len(corners))
@@ -123,7 +123,7 @@ def main():
     failed = []
     for corner in args.corner or corners:
         for bench in args.bench or BENCHES:
-            log = args.logs / f"{bench}.{corner}.log"
+            log = args.logs / f"{bench}.{corner}.txt"
             status = simulate(bench, corner, log, args.flags)
             _, figures, rows = read_log(log)
             missed = [row for row, (_, verdict) in rows.items() if not verdict.startswith("met")]

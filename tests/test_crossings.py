@@ -25,14 +25,14 @@ def test_crossings_cover_the_ranges():
 
 
 def test_log_gives_figures_and_rows():
-    exit_line, figures, rows = crossings.read_log(CASES / "quantizer.ss_hot.log")
+    exit_line, figures, rows = crossings.read_log(CASES / "quantizer.ss_hot.txt")
     assert exit_line == "exit 0"
     assert figures == {"resolve_ns_neg": "0.9728", "resolve_ns_pos": "1.1001", "resolve_ns": "1.1001"}
     assert rows == {"quantizer_resolve": ("1.1001 ns (at most 20)", "met on the schematic")}
 
 
 def test_failed_run_gives_no_figures():
-    exit_line, figures, rows = crossings.read_log(CASES / "fmc_loop.ss_hot.log")
+    exit_line, figures, rows = crossings.read_log(CASES / "fmc_loop.ss_hot.txt")
     assert exit_line == "exit 1"
     assert not figures and not rows
 
