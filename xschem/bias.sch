@@ -4,357 +4,449 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -900 -1700 0 0 {name=p1 lab=avdd}
-C {iopin.sym} -900 -1680 0 0 {name=p2 lab=avss}
-C {ipin.sym} -900 -1660 0 0 {name=p3 lab=iref}
-C {opin.sym} -900 -1640 0 0 {name=p4 lab=vx}
-C {opin.sym} -900 -1620 0 0 {name=p5 lab=vcrf}
-C {opin.sym} -900 -1600 0 0 {name=p6 lab=vbn}
-C {opin.sym} -900 -1580 0 0 {name=p7 lab=vbcn}
-C {opin.sym} -900 -1560 0 0 {name=p8 lab=vbp}
-C {opin.sym} -900 -1540 0 0 {name=p9 lab=vbcp}
-C {iopin.sym} -900 -1520 0 0 {name=p10 lab=ib1a}
-C {iopin.sym} -900 -1500 0 0 {name=p11 lab=ib1b}
-C {iopin.sym} -900 -1480 0 0 {name=p12 lab=ib2a}
-C {iopin.sym} -900 -1460 0 0 {name=p13 lab=ib2b}
-C {iopin.sym} -900 -1440 0 0 {name=p14 lab=ibcmp}
-C {iopin.sym} -900 -1420 0 0 {name=p15 lab=ibdump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l1 lab=yref}
-C {lab_pin.sym} -20 300 0 0 {name=l2 lab=vbn}
-C {lab_pin.sym} 20 330 0 1 {name=l3 lab=avss}
-C {lab_pin.sym} 20 300 0 1 {name=l4 lab=avss}
-T {unit sink: same device as the dac sink} 40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M2 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l5 lab=iref}
-C {lab_pin.sym} -20 150 0 0 {name=l6 lab=vbcn}
-C {lab_pin.sym} 20 180 0 1 {name=l7 lab=yref}
-C {lab_pin.sym} 20 150 0 1 {name=l8 lab=avss}
-T {cascode: same as the dac cascode} 40 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2u l=0.5u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l9 lab=iref}
-C {lab_pin.sym} 0 30 0 0 {name=l10 lab=vbn}
-T {gate link: 100 ohm, carries no dc} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R2 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -330 0 0 {name=l11 lab=avdd}
-C {lab_pin.sym} 300 -270 0 0 {name=l12 lab=rbn1}
-T {feed: 14 uA from avdd} 340 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R3 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -230 0 0 {name=l13 lab=rbn1}
-C {lab_pin.sym} 300 -170 0 0 {name=l14 lab=rbn2}
-C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R4 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -130 0 0 {name=l15 lab=rbn2}
-C {lab_pin.sym} 300 -70 0 0 {name=l16 lab=rbn3}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R5 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l17 lab=rbn3}
-C {lab_pin.sym} 300 30 0 0 {name=l18 lab=vbcn0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=M3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 120 0 1 {name=l19 lab=vbcn0}
-C {lab_pin.sym} 280 150 0 0 {name=l20 lab=vbcn0}
-C {lab_pin.sym} 320 180 0 1 {name=l21 lab=avss}
-C {lab_pin.sym} 320 150 0 1 {name=l22 lab=avss}
-T {diode: internal cascode gate} 340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=M40 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -270 0 1 {name=l23 lab=ypc}
-C {lab_pin.sym} 2780 -300 0 0 {name=l24 lab=vbp}
-C {lab_pin.sym} 2820 -330 0 1 {name=l25 lab=avdd}
-C {lab_pin.sym} 2820 -300 0 1 {name=l26 lab=avdd}
-T {pmos unit: 7 uA into the cascode diode} 2840 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -150 0 0 {name=M41 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -120 0 1 {name=l27 lab=vbcn}
-C {lab_pin.sym} 2780 -150 0 0 {name=l28 lab=vbcp}
-C {lab_pin.sym} 2820 -180 0 1 {name=l29 lab=ypc}
-C {lab_pin.sym} 2820 -150 0 1 {name=l30 lab=avdd}
-T {pmos cascode: as in the dac} 2840 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 150 0 0 {name=M42 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 120 0 1 {name=l31 lab=vbcn}
-C {lab_pin.sym} 2780 150 0 0 {name=l32 lab=vbcn}
-C {lab_pin.sym} 2820 180 0 1 {name=l33 lab=avss}
-C {lab_pin.sym} 2820 150 0 1 {name=l34 lab=avss}
-T {diode: puts the sink drains near 0.23 V} 2840 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M4 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -270 0 1 {name=l35 lab=ypref}
-C {lab_pin.sym} 580 -300 0 0 {name=l36 lab=vbp}
-C {lab_pin.sym} 620 -330 0 1 {name=l37 lab=avdd}
-C {lab_pin.sym} 620 -300 0 1 {name=l38 lab=avdd}
-T {pmos unit: 7 uA, as in the dac} 640 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=M5 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -120 0 1 {name=l39 lab=vbp}
-C {lab_pin.sym} 580 -150 0 0 {name=l40 lab=vbcp}
-C {lab_pin.sym} 620 -180 0 1 {name=l41 lab=ypref}
-C {lab_pin.sym} 620 -150 0 1 {name=l42 lab=avdd}
-T {pmos cascode: as in the dac} 640 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M6 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -270 0 1 {name=l43 lab=ypref}
-C {lab_pin.sym} 780 -300 0 0 {name=l44 lab=vbp}
-C {lab_pin.sym} 820 -330 0 1 {name=l45 lab=avdd}
-C {lab_pin.sym} 820 -300 0 1 {name=l46 lab=avdd}
-T {pmos unit: second of the pair} 840 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=M7 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -120 0 1 {name=l47 lab=vbp}
-C {lab_pin.sym} 780 -150 0 0 {name=l48 lab=vbcp}
-C {lab_pin.sym} 820 -180 0 1 {name=l49 lab=ypref}
-C {lab_pin.sym} 820 -150 0 1 {name=l50 lab=avdd}
-T {pmos cascode: second of the pair} 840 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=M8 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 120 0 1 {name=l51 lab=vbp}
-C {lab_pin.sym} 680 150 0 0 {name=l52 lab=vbcn0}
-C {lab_pin.sym} 720 180 0 1 {name=l53 lab=ynp}
-C {lab_pin.sym} 720 150 0 1 {name=l54 lab=avss}
-T {cascode: unit copy} 740 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=M9 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 270 0 1 {name=l55 lab=ynp}
-C {lab_pin.sym} 680 300 0 0 {name=l56 lab=vbn}
-C {lab_pin.sym} 720 330 0 1 {name=l57 lab=avss}
-C {lab_pin.sym} 720 300 0 1 {name=l58 lab=avss}
-T {unit copy: 14 uA for the pair} 740 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M10 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -270 0 1 {name=l59 lab=vbcp}
-C {lab_pin.sym} 980 -300 0 0 {name=l60 lab=vbcp}
-C {lab_pin.sym} 1020 -330 0 1 {name=l61 lab=avdd}
-C {lab_pin.sym} 1020 -300 0 1 {name=l62 lab=avdd}
-T {diode: puts the pmos drains 0.28 V below avdd} 1040 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M11 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 120 0 1 {name=l63 lab=vbcp}
-C {lab_pin.sym} 980 150 0 0 {name=l64 lab=vbcn0}
-C {lab_pin.sym} 1020 180 0 1 {name=l65 lab=ynb}
-C {lab_pin.sym} 1020 150 0 1 {name=l66 lab=avss}
-T {cascode: unit copy} 1040 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M12 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l67 lab=ynb}
-C {lab_pin.sym} 980 300 0 0 {name=l68 lab=vbn}
-C {lab_pin.sym} 1020 330 0 1 {name=l69 lab=avss}
-C {lab_pin.sym} 1020 300 0 1 {name=l70 lab=avss}
-T {unit copy: 14 uA} 1040 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=M13 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 120 0 1 {name=l71 lab=ib1a}
-C {lab_pin.sym} 1280 150 0 0 {name=l72 lab=vbcn}
-C {lab_pin.sym} 1320 180 0 1 {name=l73 lab=yib1a}
-C {lab_pin.sym} 1320 150 0 1 {name=l74 lab=avss}
-T {cascode: unit copy} 1340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M14 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 270 0 1 {name=l75 lab=yib1a}
-C {lab_pin.sym} 1280 300 0 0 {name=l76 lab=vbn}
-C {lab_pin.sym} 1320 330 0 1 {name=l77 lab=avss}
-C {lab_pin.sym} 1320 300 0 1 {name=l78 lab=avss}
-T {unit copy: 14 uA} 1340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 150 0 0 {name=M15 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 120 0 1 {name=l79 lab=ib1b}
-C {lab_pin.sym} 1530 150 0 0 {name=l80 lab=vbcn}
-C {lab_pin.sym} 1570 180 0 1 {name=l81 lab=yib1b}
-C {lab_pin.sym} 1570 150 0 1 {name=l82 lab=avss}
-T {cascode: unit copy} 1590 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 300 0 0 {name=M16 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 270 0 1 {name=l83 lab=yib1b}
-C {lab_pin.sym} 1530 300 0 0 {name=l84 lab=vbn}
-C {lab_pin.sym} 1570 330 0 1 {name=l85 lab=avss}
-C {lab_pin.sym} 1570 300 0 1 {name=l86 lab=avss}
-T {unit copy: 14 uA} 1590 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 150 0 0 {name=M17 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 120 0 1 {name=l87 lab=ibcmp}
-C {lab_pin.sym} 1780 150 0 0 {name=l88 lab=vbcn}
-C {lab_pin.sym} 1820 180 0 1 {name=l89 lab=yibcmp}
-C {lab_pin.sym} 1820 150 0 1 {name=l90 lab=avss}
-T {cascode: unit copy} 1840 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M18 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l91 lab=yibcmp}
-C {lab_pin.sym} 1780 300 0 0 {name=l92 lab=vbn}
-C {lab_pin.sym} 1820 330 0 1 {name=l93 lab=avss}
-C {lab_pin.sym} 1820 300 0 1 {name=l94 lab=avss}
-T {unit copy: 14 uA} 1840 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 150 0 0 {name=M19 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2070 120 0 1 {name=l95 lab=ibdump}
-C {lab_pin.sym} 2030 150 0 0 {name=l96 lab=vbcn}
-C {lab_pin.sym} 2070 180 0 1 {name=l97 lab=yibdump}
-C {lab_pin.sym} 2070 150 0 1 {name=l98 lab=avss}
-T {cascode: unit copy} 2090 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 300 0 0 {name=M20 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2070 270 0 1 {name=l99 lab=yibdump}
-C {lab_pin.sym} 2030 300 0 0 {name=l100 lab=vbn}
-C {lab_pin.sym} 2070 330 0 1 {name=l101 lab=avss}
-C {lab_pin.sym} 2070 300 0 1 {name=l102 lab=avss}
-T {unit copy: 14 uA} 2090 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=M21 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 120 0 1 {name=l103 lab=ib2a}
-C {lab_pin.sym} 2280 150 0 0 {name=l104 lab=vbcn}
-C {lab_pin.sym} 2320 180 0 1 {name=l105 lab=yib2a}
-C {lab_pin.sym} 2320 150 0 1 {name=l106 lab=avss}
-T {cascode: quarter width at quarter current} 2340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=M22 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 270 0 1 {name=l107 lab=yib2a}
-C {lab_pin.sym} 2280 300 0 0 {name=l108 lab=vbn}
-C {lab_pin.sym} 2320 330 0 1 {name=l109 lab=ib2as3}
-C {lab_pin.sym} 2320 300 0 1 {name=l110 lab=avss}
-T {series unit: 3.5 uA from four in series} 2340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 450 0 0 {name=M23 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 420 0 1 {name=l111 lab=ib2as3}
-C {lab_pin.sym} 2280 450 0 0 {name=l112 lab=vbn}
-C {lab_pin.sym} 2320 480 0 1 {name=l113 lab=ib2as2}
-C {lab_pin.sym} 2320 450 0 1 {name=l114 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=M24 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 570 0 1 {name=l115 lab=ib2as2}
-C {lab_pin.sym} 2280 600 0 0 {name=l116 lab=vbn}
-C {lab_pin.sym} 2320 630 0 1 {name=l117 lab=ib2as1}
-C {lab_pin.sym} 2320 600 0 1 {name=l118 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 750 0 0 {name=M25 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 720 0 1 {name=l119 lab=ib2as1}
-C {lab_pin.sym} 2280 750 0 0 {name=l120 lab=vbn}
-C {lab_pin.sym} 2320 780 0 1 {name=l121 lab=avss}
-C {lab_pin.sym} 2320 750 0 1 {name=l122 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 150 0 0 {name=M26 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 120 0 1 {name=l123 lab=ib2b}
-C {lab_pin.sym} 2530 150 0 0 {name=l124 lab=vbcn}
-C {lab_pin.sym} 2570 180 0 1 {name=l125 lab=yib2b}
-C {lab_pin.sym} 2570 150 0 1 {name=l126 lab=avss}
-T {cascode: quarter width at quarter current} 2590 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 300 0 0 {name=M27 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 270 0 1 {name=l127 lab=yib2b}
-C {lab_pin.sym} 2530 300 0 0 {name=l128 lab=vbn}
-C {lab_pin.sym} 2570 330 0 1 {name=l129 lab=ib2bs3}
-C {lab_pin.sym} 2570 300 0 1 {name=l130 lab=avss}
-T {series unit: 3.5 uA from four in series} 2590 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 450 0 0 {name=M28 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 420 0 1 {name=l131 lab=ib2bs3}
-C {lab_pin.sym} 2530 450 0 0 {name=l132 lab=vbn}
-C {lab_pin.sym} 2570 480 0 1 {name=l133 lab=ib2bs2}
-C {lab_pin.sym} 2570 450 0 1 {name=l134 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 600 0 0 {name=M29 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 570 0 1 {name=l135 lab=ib2bs2}
-C {lab_pin.sym} 2530 600 0 0 {name=l136 lab=vbn}
-C {lab_pin.sym} 2570 630 0 1 {name=l137 lab=ib2bs1}
-C {lab_pin.sym} 2570 600 0 1 {name=l138 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 750 0 0 {name=M30 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 720 0 1 {name=l139 lab=ib2bs1}
-C {lab_pin.sym} 2530 750 0 0 {name=l140 lab=vbn}
-C {lab_pin.sym} 2570 780 0 1 {name=l141 lab=avss}
-C {lab_pin.sym} 2570 750 0 1 {name=l142 lab=avss}
-C {sg13g2_pr/rppd.sym} -600 900 0 0 {name=R6 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 870 0 0 {name=l143 lab=d1}
-C {lab_pin.sym} -600 930 0 0 {name=l144 lab=avss}
-T {divider: 27 units of 4.3 kohm, ratios 7/27 and 10/27 of avdd} -560 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 800 0 0 {name=R7 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 770 0 0 {name=l145 lab=d2}
-C {lab_pin.sym} -600 830 0 0 {name=l146 lab=d1}
-C {sg13g2_pr/rppd.sym} -600 700 0 0 {name=R8 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 670 0 0 {name=l147 lab=d3}
-C {lab_pin.sym} -600 730 0 0 {name=l148 lab=d2}
-C {sg13g2_pr/rppd.sym} -600 600 0 0 {name=R9 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 570 0 0 {name=l149 lab=d4}
-C {lab_pin.sym} -600 630 0 0 {name=l150 lab=d3}
-C {sg13g2_pr/rppd.sym} -600 500 0 0 {name=R10 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 470 0 0 {name=l151 lab=d5}
-C {lab_pin.sym} -600 530 0 0 {name=l152 lab=d4}
-C {sg13g2_pr/rppd.sym} -600 400 0 0 {name=R11 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 370 0 0 {name=l153 lab=d6}
-C {lab_pin.sym} -600 430 0 0 {name=l154 lab=d5}
-C {sg13g2_pr/rppd.sym} -600 300 0 0 {name=R12 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 270 0 0 {name=l155 lab=vcrf}
-C {lab_pin.sym} -600 330 0 0 {name=l156 lab=d6}
-C {sg13g2_pr/rppd.sym} -600 200 0 0 {name=R13 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 170 0 0 {name=l157 lab=d8}
-C {lab_pin.sym} -600 230 0 0 {name=l158 lab=vcrf}
-C {sg13g2_pr/rppd.sym} -600 100 0 0 {name=R14 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 70 0 0 {name=l159 lab=d9}
-C {lab_pin.sym} -600 130 0 0 {name=l160 lab=d8}
-C {sg13g2_pr/rppd.sym} -600 0 0 0 {name=R15 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -30 0 0 {name=l161 lab=vx}
-C {lab_pin.sym} -600 30 0 0 {name=l162 lab=d9}
-C {sg13g2_pr/rppd.sym} -600 -100 0 0 {name=R16 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -130 0 0 {name=l163 lab=d11}
-C {lab_pin.sym} -600 -70 0 0 {name=l164 lab=vx}
-C {sg13g2_pr/rppd.sym} -600 -200 0 0 {name=R17 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -230 0 0 {name=l165 lab=d12}
-C {lab_pin.sym} -600 -170 0 0 {name=l166 lab=d11}
-C {sg13g2_pr/rppd.sym} -600 -300 0 0 {name=R18 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -330 0 0 {name=l167 lab=d13}
-C {lab_pin.sym} -600 -270 0 0 {name=l168 lab=d12}
-C {sg13g2_pr/rppd.sym} -600 -400 0 0 {name=R19 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -430 0 0 {name=l169 lab=d14}
-C {lab_pin.sym} -600 -370 0 0 {name=l170 lab=d13}
-C {sg13g2_pr/rppd.sym} -600 -500 0 0 {name=R20 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -530 0 0 {name=l171 lab=d15}
-C {lab_pin.sym} -600 -470 0 0 {name=l172 lab=d14}
-C {sg13g2_pr/rppd.sym} -600 -600 0 0 {name=R21 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -630 0 0 {name=l173 lab=d16}
-C {lab_pin.sym} -600 -570 0 0 {name=l174 lab=d15}
-C {sg13g2_pr/rppd.sym} -600 -700 0 0 {name=R22 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -730 0 0 {name=l175 lab=d17}
-C {lab_pin.sym} -600 -670 0 0 {name=l176 lab=d16}
-C {sg13g2_pr/rppd.sym} -600 -800 0 0 {name=R23 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -830 0 0 {name=l177 lab=d18}
-C {lab_pin.sym} -600 -770 0 0 {name=l178 lab=d17}
-C {sg13g2_pr/rppd.sym} -600 -900 0 0 {name=R24 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -930 0 0 {name=l179 lab=d19}
-C {lab_pin.sym} -600 -870 0 0 {name=l180 lab=d18}
-C {sg13g2_pr/rppd.sym} -600 -1000 0 0 {name=R25 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -1030 0 0 {name=l181 lab=d20}
-C {lab_pin.sym} -600 -970 0 0 {name=l182 lab=d19}
-C {sg13g2_pr/rppd.sym} -600 -1100 0 0 {name=R26 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -1130 0 0 {name=l183 lab=d21}
-C {lab_pin.sym} -600 -1070 0 0 {name=l184 lab=d20}
-C {sg13g2_pr/rppd.sym} -600 -1200 0 0 {name=R27 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -1230 0 0 {name=l185 lab=d22}
-C {lab_pin.sym} -600 -1170 0 0 {name=l186 lab=d21}
-C {sg13g2_pr/rppd.sym} -600 -1300 0 0 {name=R28 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -1330 0 0 {name=l187 lab=d23}
-C {lab_pin.sym} -600 -1270 0 0 {name=l188 lab=d22}
-C {sg13g2_pr/rppd.sym} -600 -1400 0 0 {name=R29 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -1430 0 0 {name=l189 lab=d24}
-C {lab_pin.sym} -600 -1370 0 0 {name=l190 lab=d23}
-C {sg13g2_pr/rppd.sym} -600 -1500 0 0 {name=R30 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -1530 0 0 {name=l191 lab=d25}
-C {lab_pin.sym} -600 -1470 0 0 {name=l192 lab=d24}
-C {sg13g2_pr/rppd.sym} -600 -1600 0 0 {name=R31 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -1630 0 0 {name=l193 lab=d26}
-C {lab_pin.sym} -600 -1570 0 0 {name=l194 lab=d25}
-C {sg13g2_pr/rppd.sym} -600 -1700 0 0 {name=R32 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -1730 0 0 {name=l195 lab=avdd}
-C {lab_pin.sym} -600 -1670 0 0 {name=l196 lab=d26}
-C {sg13g2_pr/cap_cmim.sym} -300 600 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} -300 570 0 0 {name=l197 lab=vx}
-C {lab_pin.sym} -300 630 0 0 {name=l198 lab=avss}
-T {vx: 2.4 pF against clock kicks} -260 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 750 0 0 {name=C2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} -300 720 0 0 {name=l199 lab=vx}
-C {lab_pin.sym} -300 780 0 0 {name=l200 lab=avss}
-T {vx: second half} -260 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 900 0 0 {name=C3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} -300 870 0 0 {name=l201 lab=vcrf}
-C {lab_pin.sym} -300 930 0 0 {name=l202 lab=avss}
-T {vcrf: 1.3 pF} -260 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 450 0 0 {name=C4 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 420 0 0 {name=l203 lab=vbcn}
-C {lab_pin.sym} 300 480 0 0 {name=l204 lab=avss}
-T {vbcn: 0.9 pF against steering kicks} 340 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=C5 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -530 0 0 {name=l205 lab=avdd}
-C {lab_pin.sym} 1000 -470 0 0 {name=l206 lab=vbcp}
-T {vbcp: 0.9 pF to avdd} 1040 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C6 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -530 0 0 {name=l207 lab=avdd}
-C {lab_pin.sym} 700 -470 0 0 {name=l208 lab=vbp}
-T {vbp: 0.9 pF to avdd} 740 -450 0 0 0.2 0.2 {}
-C {capa.sym} -100 600 0 0 {name=Cw1 m=1 value=20f}
-C {lab_pin.sym} -100 570 0 0 {name=l209 lab=vx}
-C {lab_pin.sym} -100 630 0 0 {name=l210 lab=avss}
-T {wire estimate, a dozen gates} -60 650 0 0 0.2 0.2 {}
-C {capa.sym} -100 750 0 0 {name=Cw2 m=1 value=20f}
-C {lab_pin.sym} -100 720 0 0 {name=l211 lab=vbn}
-C {lab_pin.sym} -100 780 0 0 {name=l212 lab=avss}
-T {wire estimate, all sinks} -60 800 0 0 0.2 0.2 {}
-C {capa.sym} -100 900 0 0 {name=Cw3 m=1 value=20f}
-C {lab_pin.sym} -100 870 0 0 {name=l213 lab=vbcn}
-C {lab_pin.sym} -100 930 0 0 {name=l214 lab=avss}
-T {wire estimate, all cascodes} -60 950 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -500 0 0 {name=Cw4 m=1 value=10f}
-C {lab_pin.sym} 1200 -530 0 0 {name=l215 lab=vbp}
-C {lab_pin.sym} 1200 -470 0 0 {name=l216 lab=avss}
-T {wire estimate} 1240 -450 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -500 0 0 {name=Cw5 m=1 value=10f}
-C {lab_pin.sym} 1300 -530 0 0 {name=l217 lab=vbcp}
-C {lab_pin.sym} 1300 -470 0 0 {name=l218 lab=avss}
-T {wire estimate} 1340 -450 0 0 0.2 0.2 {}
-C {capa.sym} -100 1050 0 0 {name=Cw6 m=1 value=10f}
-C {lab_pin.sym} -100 1020 0 0 {name=l219 lab=vcrf}
-C {lab_pin.sym} -100 1080 0 0 {name=l220 lab=avss}
-T {wire estimate} -60 1100 0 0 0.2 0.2 {}
+C {iopin.sym} -700 -300 0 0 {name=p1 lab=avdd}
+C {iopin.sym} -700 -280 0 0 {name=p2 lab=avss}
+C {ipin.sym} -700 -260 0 0 {name=p3 lab=iref}
+C {opin.sym} -700 -240 0 0 {name=p4 lab=vx}
+C {opin.sym} -700 -220 0 0 {name=p5 lab=vcrf}
+C {opin.sym} -700 -200 0 0 {name=p6 lab=vbn}
+C {opin.sym} -700 -180 0 0 {name=p7 lab=vbcn}
+C {opin.sym} -700 -160 0 0 {name=p8 lab=vbp}
+C {opin.sym} -700 -140 0 0 {name=p9 lab=vbcp}
+C {iopin.sym} -700 -120 0 0 {name=p10 lab=ib1a}
+C {iopin.sym} -700 -100 0 0 {name=p11 lab=ib1b}
+C {iopin.sym} -700 -80 0 0 {name=p12 lab=ib2a}
+C {iopin.sym} -700 -60 0 0 {name=p13 lab=ib2b}
+C {iopin.sym} -700 -40 0 0 {name=p14 lab=ibcmp}
+C {iopin.sym} -700 -20 0 0 {name=p15 lab=ibdump}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M1 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 150 0 0 {name=l2 lab=vbn}
+N 20 180 20 200 {}
+C {lab_pin.sym} 20 200 0 1 {name=l3 lab=avss}
+N 20 150 20 180 {}
+T {unit sink: same device as the dac sink} 40 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 -30 20 -50 {}
+C {lab_pin.sym} 20 -50 0 1 {name=l5 lab=iref}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=vbcn}
+N 20 30 20 70 {}
+N 20 70 20 120 {}
+C {lab_pin.sym} 20 70 0 0 {name=l7 lab=yref}
+N 20 0 90 0 {}
+C {lab_pin.sym} 90 0 0 1 {name=l8 lab=avss}
+T {cascode: same as the dac cascode} 40 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 250 0 0 {name=R1 w=2u l=0.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 220 0 0 {name=l9 lab=iref}
+C {lab_pin.sym} 2200 280 0 0 {name=l10 lab=vbn}
+T {gate link: 100 ohm, carries no dc} 2240 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1520 -300 0 0 {name=R2 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 -330 0 0 {name=l11 lab=avdd}
+N 1520 -270 1520 -250 {}
+N 1520 -250 1520 -230 {}
+C {lab_pin.sym} 1520 -250 0 0 {name=l12 lab=rbn1}
+T {feed: 14 uA from avdd} 1560 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1520 -200 0 0 {name=R3 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
+N 1520 -170 1520 -150 {}
+N 1520 -150 1520 -130 {}
+C {lab_pin.sym} 1520 -150 0 0 {name=l14 lab=rbn2}
+C {sg13g2_pr/rppd.sym} 1520 -100 0 0 {name=R4 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
+N 1520 -70 1520 -50 {}
+N 1520 -50 1520 -30 {}
+C {lab_pin.sym} 1520 -50 0 0 {name=l16 lab=rbn3}
+C {sg13g2_pr/rppd.sym} 1520 0 0 0 {name=R5 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
+N 1520 30 1520 70 {}
+N 1520 70 1520 120 {}
+C {lab_pin.sym} 1520 70 0 0 {name=l18 lab=vbcn0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 150 0 0 {name=l20 lab=vbcn0}
+N 1520 180 1520 200 {}
+C {lab_pin.sym} 1520 200 0 1 {name=l21 lab=avss}
+N 1520 150 1520 180 {}
+T {diode: internal cascode gate} 1540 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M40 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1220 -270 1220 -230 {}
+N 1220 -230 1220 -180 {}
+C {lab_pin.sym} 1220 -230 0 0 {name=l23 lab=ypc}
+C {lab_pin.sym} 1180 -300 0 0 {name=l24 lab=vbp}
+N 1220 -330 1220 -350 {}
+C {lab_pin.sym} 1220 -350 0 1 {name=l25 lab=avdd}
+N 1220 -300 1220 -330 {}
+T {pmos unit: 7 uA into the cascode diode} 1240 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=M41 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1220 -120 1220 -80 {}
+N 1220 -80 1220 -30 {}
+C {lab_pin.sym} 1220 -80 0 0 {name=l27 lab=vbcn}
+C {lab_pin.sym} 1180 -150 0 0 {name=l28 lab=vbcp}
+N 1220 -150 1290 -150 {}
+C {lab_pin.sym} 1290 -150 0 1 {name=l30 lab=avdd}
+T {pmos cascode: as in the dac} 1240 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M42 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l32 lab=vbcn}
+N 1220 30 1220 50 {}
+C {lab_pin.sym} 1220 50 0 1 {name=l33 lab=avss}
+N 1220 0 1220 30 {}
+T {diode: puts the sink drains near 0.23 V} 1240 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M4 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 320 -270 320 -230 {}
+N 320 -230 320 -180 {}
+C {lab_pin.sym} 320 -230 0 0 {name=l35 lab=ypref}
+C {lab_pin.sym} 280 -300 0 0 {name=l36 lab=vbp}
+N 320 -330 320 -350 {}
+C {lab_pin.sym} 320 -350 0 1 {name=l37 lab=avdd}
+N 320 -300 320 -330 {}
+T {pmos unit: 7 uA, as in the dac} 340 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M5 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 320 -120 320 -80 {}
+N 320 -80 320 -30 {}
+C {lab_pin.sym} 320 -80 0 0 {name=l39 lab=vbp}
+C {lab_pin.sym} 280 -150 0 0 {name=l40 lab=vbcp}
+N 320 -150 390 -150 {}
+C {lab_pin.sym} 390 -150 0 1 {name=l42 lab=avdd}
+T {pmos cascode: as in the dac} 340 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M6 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 620 -270 620 -230 {}
+N 620 -230 620 -180 {}
+C {lab_pin.sym} 620 -230 0 0 {name=l43 lab=ypref}
+C {lab_pin.sym} 580 -300 0 0 {name=l44 lab=vbp}
+N 620 -330 620 -350 {}
+C {lab_pin.sym} 620 -350 0 1 {name=l45 lab=avdd}
+N 620 -300 620 -330 {}
+T {pmos unit: second of the pair} 640 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=M7 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 620 -120 620 -100 {}
+C {lab_pin.sym} 620 -100 0 1 {name=l47 lab=vbp}
+C {lab_pin.sym} 580 -150 0 0 {name=l48 lab=vbcp}
+N 620 -150 690 -150 {}
+C {lab_pin.sym} 690 -150 0 1 {name=l50 lab=avdd}
+T {pmos cascode: second of the pair} 640 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M8 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 0 0 0 {name=l52 lab=vbcn0}
+N 320 30 320 70 {}
+N 320 70 320 120 {}
+C {lab_pin.sym} 320 70 0 0 {name=l53 lab=ynp}
+N 320 0 390 0 {}
+C {lab_pin.sym} 390 0 0 1 {name=l54 lab=avss}
+T {cascode: unit copy} 340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=M9 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 150 0 0 {name=l56 lab=vbn}
+N 320 180 320 200 {}
+C {lab_pin.sym} 320 200 0 1 {name=l57 lab=avss}
+N 320 150 320 180 {}
+T {unit copy: 14 uA for the pair} 340 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M10 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 -270 920 -230 {}
+N 920 -230 920 -180 {}
+C {lab_pin.sym} 920 -230 0 0 {name=l59 lab=vbcp}
+C {lab_pin.sym} 880 -300 0 0 {name=l60 lab=vbcp}
+N 920 -330 920 -350 {}
+C {lab_pin.sym} 920 -350 0 1 {name=l61 lab=avdd}
+N 920 -300 920 -330 {}
+T {diode: puts the pmos drains 0.28 V below avdd} 940 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M11 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -150 0 0 {name=l64 lab=vbcn0}
+N 920 -120 920 -80 {}
+N 920 -80 920 -30 {}
+C {lab_pin.sym} 920 -80 0 0 {name=l65 lab=ynb}
+N 920 -150 990 -150 {}
+C {lab_pin.sym} 990 -150 0 1 {name=l66 lab=avss}
+T {cascode: unit copy} 940 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M12 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 0 0 0 {name=l68 lab=vbn}
+N 920 30 920 50 {}
+C {lab_pin.sym} 920 50 0 1 {name=l69 lab=avss}
+N 920 0 920 30 {}
+T {unit copy: 14 uA} 940 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=M13 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 320 420 320 400 {}
+C {lab_pin.sym} 320 400 0 1 {name=l71 lab=ib1a}
+C {lab_pin.sym} 280 450 0 0 {name=l72 lab=vbcn}
+N 320 480 320 520 {}
+N 320 520 320 570 {}
+C {lab_pin.sym} 320 520 0 0 {name=l73 lab=yib1a}
+N 320 450 390 450 {}
+C {lab_pin.sym} 390 450 0 1 {name=l74 lab=avss}
+T {cascode: unit copy} 340 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M14 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 600 0 0 {name=l76 lab=vbn}
+N 320 630 320 650 {}
+C {lab_pin.sym} 320 650 0 1 {name=l77 lab=avss}
+N 320 600 320 630 {}
+T {unit copy: 14 uA} 340 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M15 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 420 620 400 {}
+C {lab_pin.sym} 620 400 0 1 {name=l79 lab=ib1b}
+C {lab_pin.sym} 580 450 0 0 {name=l80 lab=vbcn}
+N 620 480 620 520 {}
+N 620 520 620 570 {}
+C {lab_pin.sym} 620 520 0 0 {name=l81 lab=yib1b}
+N 620 450 690 450 {}
+C {lab_pin.sym} 690 450 0 1 {name=l82 lab=avss}
+T {cascode: unit copy} 640 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M16 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 600 0 0 {name=l84 lab=vbn}
+N 620 630 620 650 {}
+C {lab_pin.sym} 620 650 0 1 {name=l85 lab=avss}
+N 620 600 620 630 {}
+T {unit copy: 14 uA} 640 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=M17 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 420 920 400 {}
+C {lab_pin.sym} 920 400 0 1 {name=l87 lab=ibcmp}
+C {lab_pin.sym} 880 450 0 0 {name=l88 lab=vbcn}
+N 920 480 920 520 {}
+N 920 520 920 570 {}
+C {lab_pin.sym} 920 520 0 0 {name=l89 lab=yibcmp}
+N 920 450 990 450 {}
+C {lab_pin.sym} 990 450 0 1 {name=l90 lab=avss}
+T {cascode: unit copy} 940 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M18 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 600 0 0 {name=l92 lab=vbn}
+N 920 630 920 650 {}
+C {lab_pin.sym} 920 650 0 1 {name=l93 lab=avss}
+N 920 600 920 630 {}
+T {unit copy: 14 uA} 940 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M19 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1220 420 1220 400 {}
+C {lab_pin.sym} 1220 400 0 1 {name=l95 lab=ibdump}
+C {lab_pin.sym} 1180 450 0 0 {name=l96 lab=vbcn}
+N 1220 480 1220 520 {}
+N 1220 520 1220 570 {}
+C {lab_pin.sym} 1220 520 0 0 {name=l97 lab=yibdump}
+N 1220 450 1290 450 {}
+C {lab_pin.sym} 1290 450 0 1 {name=l98 lab=avss}
+T {cascode: unit copy} 1240 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M20 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=l100 lab=vbn}
+N 1220 630 1220 650 {}
+C {lab_pin.sym} 1220 650 0 1 {name=l101 lab=avss}
+N 1220 600 1220 630 {}
+T {unit copy: 14 uA} 1240 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=M21 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1520 420 1520 400 {}
+C {lab_pin.sym} 1520 400 0 1 {name=l103 lab=ib2a}
+C {lab_pin.sym} 1480 450 0 0 {name=l104 lab=vbcn}
+N 1520 480 1520 520 {}
+N 1520 520 1520 570 {}
+C {lab_pin.sym} 1520 520 0 0 {name=l105 lab=yib2a}
+N 1520 450 1590 450 {}
+C {lab_pin.sym} 1590 450 0 1 {name=l106 lab=avss}
+T {cascode: quarter width at quarter current} 1540 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M22 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 600 0 0 {name=l108 lab=vbn}
+N 1520 630 1520 670 {}
+N 1520 670 1520 720 {}
+C {lab_pin.sym} 1520 670 0 0 {name=l109 lab=ib2as3}
+N 1520 600 1590 600 {}
+C {lab_pin.sym} 1590 600 0 1 {name=l110 lab=avss}
+T {series unit: 3.5 uA from four in series} 1540 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M23 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 750 0 0 {name=l112 lab=vbn}
+N 1520 780 1520 820 {}
+N 1520 820 1520 870 {}
+C {lab_pin.sym} 1520 820 0 0 {name=l113 lab=ib2as2}
+N 1520 750 1590 750 {}
+C {lab_pin.sym} 1590 750 0 1 {name=l114 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M24 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 900 0 0 {name=l116 lab=vbn}
+N 1520 930 1520 970 {}
+N 1520 970 1520 1020 {}
+C {lab_pin.sym} 1520 970 0 0 {name=l117 lab=ib2as1}
+N 1520 900 1590 900 {}
+C {lab_pin.sym} 1590 900 0 1 {name=l118 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1050 0 0 {name=M25 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1050 0 0 {name=l120 lab=vbn}
+N 1520 1080 1520 1100 {}
+C {lab_pin.sym} 1520 1100 0 1 {name=l121 lab=avss}
+N 1520 1050 1520 1080 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=M26 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1820 420 1820 400 {}
+C {lab_pin.sym} 1820 400 0 1 {name=l123 lab=ib2b}
+C {lab_pin.sym} 1780 450 0 0 {name=l124 lab=vbcn}
+N 1820 480 1820 520 {}
+N 1820 520 1820 570 {}
+C {lab_pin.sym} 1820 520 0 0 {name=l125 lab=yib2b}
+N 1820 450 1890 450 {}
+C {lab_pin.sym} 1890 450 0 1 {name=l126 lab=avss}
+T {cascode: quarter width at quarter current} 1840 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=M27 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 600 0 0 {name=l128 lab=vbn}
+N 1820 630 1820 670 {}
+N 1820 670 1820 720 {}
+C {lab_pin.sym} 1820 670 0 0 {name=l129 lab=ib2bs3}
+N 1820 600 1890 600 {}
+C {lab_pin.sym} 1890 600 0 1 {name=l130 lab=avss}
+T {series unit: 3.5 uA from four in series} 1840 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 750 0 0 {name=M28 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 750 0 0 {name=l132 lab=vbn}
+N 1820 780 1820 820 {}
+N 1820 820 1820 870 {}
+C {lab_pin.sym} 1820 820 0 0 {name=l133 lab=ib2bs2}
+N 1820 750 1890 750 {}
+C {lab_pin.sym} 1890 750 0 1 {name=l134 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=M29 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 900 0 0 {name=l136 lab=vbn}
+N 1820 930 1820 970 {}
+N 1820 970 1820 1020 {}
+C {lab_pin.sym} 1820 970 0 0 {name=l137 lab=ib2bs1}
+N 1820 900 1890 900 {}
+C {lab_pin.sym} 1890 900 0 1 {name=l138 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1050 0 0 {name=M30 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1050 0 0 {name=l140 lab=vbn}
+N 1820 1080 1820 1100 {}
+C {lab_pin.sym} 1820 1100 0 1 {name=l141 lab=avss}
+N 1820 1050 1820 1080 {}
+C {sg13g2_pr/rppd.sym} -1500 900 0 0 {name=R6 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1500 930 0 0 {name=l144 lab=avss}
+T {divider: 27 units of 4.3 kohm, ratios 7/27 and 10/27 of avdd} -1460 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1500 800 0 0 {name=R7 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 830 -1500 850 {}
+N -1500 850 -1500 870 {}
+C {lab_pin.sym} -1500 850 0 0 {name=l146 lab=d1}
+C {sg13g2_pr/rppd.sym} -1500 700 0 0 {name=R8 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 730 -1500 750 {}
+N -1500 750 -1500 770 {}
+C {lab_pin.sym} -1500 750 0 0 {name=l148 lab=d2}
+C {sg13g2_pr/rppd.sym} -1500 600 0 0 {name=R9 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 630 -1500 650 {}
+N -1500 650 -1500 670 {}
+C {lab_pin.sym} -1500 650 0 0 {name=l150 lab=d3}
+C {sg13g2_pr/rppd.sym} -1500 500 0 0 {name=R10 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 530 -1500 550 {}
+N -1500 550 -1500 570 {}
+C {lab_pin.sym} -1500 550 0 0 {name=l152 lab=d4}
+C {sg13g2_pr/rppd.sym} -1500 400 0 0 {name=R11 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 430 -1500 450 {}
+N -1500 450 -1500 470 {}
+C {lab_pin.sym} -1500 450 0 0 {name=l154 lab=d5}
+C {sg13g2_pr/rppd.sym} -1500 300 0 0 {name=R12 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 330 -1500 350 {}
+N -1500 350 -1500 370 {}
+C {lab_pin.sym} -1500 350 0 0 {name=l156 lab=d6}
+C {sg13g2_pr/rppd.sym} -1500 200 0 0 {name=R13 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 230 -1500 250 {}
+N -1500 250 -1500 270 {}
+C {lab_pin.sym} -1500 250 0 0 {name=l158 lab=vcrf}
+C {sg13g2_pr/rppd.sym} -1500 100 0 0 {name=R14 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 130 -1500 150 {}
+N -1500 150 -1500 170 {}
+C {lab_pin.sym} -1500 150 0 0 {name=l160 lab=d8}
+C {sg13g2_pr/rppd.sym} -1500 0 0 0 {name=R15 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 30 -1500 50 {}
+N -1500 50 -1500 70 {}
+C {lab_pin.sym} -1500 50 0 0 {name=l162 lab=d9}
+C {sg13g2_pr/rppd.sym} -1500 -100 0 0 {name=R16 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -70 -1500 -50 {}
+N -1500 -50 -1500 -30 {}
+C {lab_pin.sym} -1500 -50 0 0 {name=l164 lab=vx}
+C {sg13g2_pr/rppd.sym} -1500 -200 0 0 {name=R17 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -170 -1500 -150 {}
+N -1500 -150 -1500 -130 {}
+C {lab_pin.sym} -1500 -150 0 0 {name=l166 lab=d11}
+C {sg13g2_pr/rppd.sym} -1500 -300 0 0 {name=R18 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -270 -1500 -250 {}
+N -1500 -250 -1500 -230 {}
+C {lab_pin.sym} -1500 -250 0 0 {name=l168 lab=d12}
+C {sg13g2_pr/rppd.sym} -1500 -400 0 0 {name=R19 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -370 -1500 -350 {}
+N -1500 -350 -1500 -330 {}
+C {lab_pin.sym} -1500 -350 0 0 {name=l170 lab=d13}
+C {sg13g2_pr/rppd.sym} -1500 -500 0 0 {name=R20 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -470 -1500 -450 {}
+N -1500 -450 -1500 -430 {}
+C {lab_pin.sym} -1500 -450 0 0 {name=l172 lab=d14}
+C {sg13g2_pr/rppd.sym} -1500 -600 0 0 {name=R21 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -570 -1500 -550 {}
+N -1500 -550 -1500 -530 {}
+C {lab_pin.sym} -1500 -550 0 0 {name=l174 lab=d15}
+C {sg13g2_pr/rppd.sym} -1500 -700 0 0 {name=R22 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -670 -1500 -650 {}
+N -1500 -650 -1500 -630 {}
+C {lab_pin.sym} -1500 -650 0 0 {name=l176 lab=d16}
+C {sg13g2_pr/rppd.sym} -1500 -800 0 0 {name=R23 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -770 -1500 -750 {}
+N -1500 -750 -1500 -730 {}
+C {lab_pin.sym} -1500 -750 0 0 {name=l178 lab=d17}
+C {sg13g2_pr/rppd.sym} -1500 -900 0 0 {name=R24 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -870 -1500 -850 {}
+N -1500 -850 -1500 -830 {}
+C {lab_pin.sym} -1500 -850 0 0 {name=l180 lab=d18}
+C {sg13g2_pr/rppd.sym} -1500 -1000 0 0 {name=R25 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -970 -1500 -950 {}
+N -1500 -950 -1500 -930 {}
+C {lab_pin.sym} -1500 -950 0 0 {name=l182 lab=d19}
+C {sg13g2_pr/rppd.sym} -1500 -1100 0 0 {name=R26 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -1070 -1500 -1050 {}
+N -1500 -1050 -1500 -1030 {}
+C {lab_pin.sym} -1500 -1050 0 0 {name=l184 lab=d20}
+C {sg13g2_pr/rppd.sym} -1500 -1200 0 0 {name=R27 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -1170 -1500 -1150 {}
+N -1500 -1150 -1500 -1130 {}
+C {lab_pin.sym} -1500 -1150 0 0 {name=l186 lab=d21}
+C {sg13g2_pr/rppd.sym} -1500 -1300 0 0 {name=R28 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -1270 -1500 -1250 {}
+N -1500 -1250 -1500 -1230 {}
+C {lab_pin.sym} -1500 -1250 0 0 {name=l188 lab=d22}
+C {sg13g2_pr/rppd.sym} -1500 -1400 0 0 {name=R29 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -1370 -1500 -1350 {}
+N -1500 -1350 -1500 -1330 {}
+C {lab_pin.sym} -1500 -1350 0 0 {name=l190 lab=d23}
+C {sg13g2_pr/rppd.sym} -1500 -1500 0 0 {name=R30 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -1470 -1500 -1450 {}
+N -1500 -1450 -1500 -1430 {}
+C {lab_pin.sym} -1500 -1450 0 0 {name=l192 lab=d24}
+C {sg13g2_pr/rppd.sym} -1500 -1600 0 0 {name=R31 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+N -1500 -1570 -1500 -1550 {}
+N -1500 -1550 -1500 -1530 {}
+C {lab_pin.sym} -1500 -1550 0 0 {name=l194 lab=d25}
+C {sg13g2_pr/rppd.sym} -1500 -1700 0 0 {name=R32 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1500 -1730 0 0 {name=l195 lab=avdd}
+N -1500 -1670 -1500 -1650 {}
+N -1500 -1650 -1500 -1630 {}
+C {lab_pin.sym} -1500 -1650 0 0 {name=l196 lab=d26}
+C {sg13g2_pr/cap_cmim.sym} -200 450 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 420 0 0 {name=l197 lab=vx}
+C {lab_pin.sym} -200 480 0 0 {name=l198 lab=avss}
+T {vx: 2.4 pF against clock kicks} -160 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 600 0 0 {name=C2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 570 0 0 {name=l199 lab=vx}
+C {lab_pin.sym} -200 630 0 0 {name=l200 lab=avss}
+T {vx: second half} -160 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 750 0 0 {name=C3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 720 0 0 {name=l201 lab=vcrf}
+C {lab_pin.sym} -200 780 0 0 {name=l202 lab=avss}
+T {vcrf: 1.3 pF} -160 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 100 0 0 {name=C4 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 70 0 0 {name=l203 lab=vbcn}
+C {lab_pin.sym} 2900 130 0 0 {name=l204 lab=avss}
+T {vbcn: 0.9 pF against steering kicks} 2940 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 -100 0 0 {name=C5 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -130 0 0 {name=l205 lab=avdd}
+C {lab_pin.sym} 2900 -70 0 0 {name=l206 lab=vbcp}
+T {vbcp: 0.9 pF to avdd} 2940 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 -300 0 0 {name=C6 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -330 0 0 {name=l207 lab=avdd}
+C {lab_pin.sym} 2900 -270 0 0 {name=l208 lab=vbp}
+T {vbp: 0.9 pF to avdd} 2940 -250 0 0 0.2 0.2 {}
+C {capa.sym} 0 450 0 0 {name=Cw1 m=1 value=20f}
+C {lab_pin.sym} 0 420 0 0 {name=l209 lab=vx}
+C {lab_pin.sym} 0 480 0 0 {name=l210 lab=avss}
+T {wire estimate, a dozen gates} 40 500 0 0 0.2 0.2 {}
+C {capa.sym} 0 600 0 0 {name=Cw2 m=1 value=20f}
+C {lab_pin.sym} 0 570 0 0 {name=l211 lab=vbn}
+C {lab_pin.sym} 0 630 0 0 {name=l212 lab=avss}
+T {wire estimate, all sinks} 40 650 0 0 0.2 0.2 {}
+C {capa.sym} 0 750 0 0 {name=Cw3 m=1 value=20f}
+C {lab_pin.sym} 0 720 0 0 {name=l213 lab=vbcn}
+C {lab_pin.sym} 0 780 0 0 {name=l214 lab=avss}
+T {wire estimate, all cascodes} 40 800 0 0 0.2 0.2 {}
+C {capa.sym} 3150 -300 0 0 {name=Cw4 m=1 value=10f}
+C {lab_pin.sym} 3150 -330 0 0 {name=l215 lab=vbp}
+C {lab_pin.sym} 3150 -270 0 0 {name=l216 lab=avss}
+T {wire estimate} 3190 -250 0 0 0.2 0.2 {}
+C {capa.sym} 3150 -100 0 0 {name=Cw5 m=1 value=10f}
+C {lab_pin.sym} 3150 -130 0 0 {name=l217 lab=vbcp}
+C {lab_pin.sym} 3150 -70 0 0 {name=l218 lab=avss}
+T {wire estimate} 3190 -50 0 0 0.2 0.2 {}
+C {capa.sym} 0 900 0 0 {name=Cw6 m=1 value=10f}
+C {lab_pin.sym} 0 870 0 0 {name=l219 lab=vcrf}
+C {lab_pin.sym} 0 930 0 0 {name=l220 lab=avss}
+T {wire estimate} 40 950 0 0 0.2 0.2 {}

@@ -24,306 +24,381 @@ C {opin.sym} -300 280 0 0 {name=p15 lab=kb}
 C {opin.sym} -300 300 0 0 {name=p16 lab=ck}
 C {opin.sym} -300 320 0 0 {name=p17 lab=rstb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPR0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=rsn}
+N 20 30 20 70 {}
+N 20 70 20 120 {}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=rsn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rst}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=dvdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=dvdd}
-T {local reset only} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MNR0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=rsn}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=rst}
-C {lab_pin.sym} 340 30 0 1 {name=l7 lab=dvss}
-C {lab_pin.sym} 340 0 0 1 {name=l8 lab=dvss}
-T {local reset only} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 1 {name=l9 lab=ra}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=rsn}
-C {lab_pin.sym} 660 -30 0 1 {name=l11 lab=dvdd}
-C {lab_pin.sym} 660 0 0 1 {name=l12 lab=dvdd}
-T {s/h-a reset switches} 680 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=ra}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=rsn}
-C {lab_pin.sym} 980 30 0 1 {name=l15 lab=dvss}
-C {lab_pin.sym} 980 0 0 1 {name=l16 lab=dvss}
-T {s/h-a reset switches} 1000 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MPR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=rab}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=ra}
-C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=dvdd}
-C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=dvdd}
-T {s/h-a reset switches} 1320 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=rab}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=ra}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=dvss}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=dvss}
-T {s/h-a reset switches} 1640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPR3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l25 lab=rstb}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=ra}
-C {lab_pin.sym} 20 230 0 1 {name=l27 lab=dvdd}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=dvdd}
-T {one register pin} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=MNR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l29 lab=rstb}
-C {lab_pin.sym} 300 260 0 0 {name=l30 lab=ra}
-C {lab_pin.sym} 340 290 0 1 {name=l31 lab=dvss}
-C {lab_pin.sym} 340 260 0 1 {name=l32 lab=dvss}
-T {one register pin} 360 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 290 0 1 {name=l33 lab=n1}
-C {lab_pin.sym} 620 260 0 0 {name=l34 lab=phi1}
-C {lab_pin.sym} 660 230 0 1 {name=l35 lab=dvdd}
-C {lab_pin.sym} 660 260 0 1 {name=l36 lab=dvdd}
-T {drives two stages} 680 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 290 0 1 {name=l37 lab=n1}
-C {lab_pin.sym} 940 260 0 0 {name=l38 lab=rsn}
-C {lab_pin.sym} 980 230 0 1 {name=l39 lab=dvdd}
-C {lab_pin.sym} 980 260 0 1 {name=l40 lab=dvdd}
-T {drives two stages} 1000 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=MNA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 230 0 1 {name=l41 lab=n1}
-C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=phi1}
-C {lab_pin.sym} 1300 290 0 1 {name=l43 lab=na}
-C {lab_pin.sym} 1300 260 0 1 {name=l44 lab=dvss}
-T {series pair, drives two stages} 1320 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=MNA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=na}
-C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=rsn}
-C {lab_pin.sym} 1620 290 0 1 {name=l47 lab=dvss}
-C {lab_pin.sym} 1620 260 0 1 {name=l48 lab=dvss}
-T {series pair, drives two stages} 1640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 1 {name=l49 lab=s1}
-C {lab_pin.sym} -20 520 0 0 {name=l50 lab=n1}
-C {lab_pin.sym} 20 490 0 1 {name=l51 lab=dvdd}
-C {lab_pin.sym} 20 520 0 1 {name=l52 lab=dvdd}
-T {150 fF in about 0.3 ns} 40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=MNS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 490 0 1 {name=l53 lab=s1}
-C {lab_pin.sym} 300 520 0 0 {name=l54 lab=n1}
-C {lab_pin.sym} 340 550 0 1 {name=l55 lab=dvss}
-C {lab_pin.sym} 340 520 0 1 {name=l56 lab=dvss}
-T {150 fF in about 0.3 ns} 360 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=MPA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 550 0 1 {name=l57 lab=a}
-C {lab_pin.sym} 620 520 0 0 {name=l58 lab=n1}
-C {lab_pin.sym} 660 490 0 1 {name=l59 lab=dvdd}
-C {lab_pin.sym} 660 520 0 1 {name=l60 lab=dvdd}
-T {fans out to three gates} 680 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=MNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 490 0 1 {name=l61 lab=a}
-C {lab_pin.sym} 940 520 0 0 {name=l62 lab=n1}
-C {lab_pin.sym} 980 550 0 1 {name=l63 lab=dvss}
-C {lab_pin.sym} 980 520 0 1 {name=l64 lab=dvss}
-T {fans out to three gates} 1000 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=MPS1B l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 550 0 1 {name=l65 lab=s1b}
-C {lab_pin.sym} 1260 520 0 0 {name=l66 lab=a}
-C {lab_pin.sym} 1300 490 0 1 {name=l67 lab=dvdd}
-C {lab_pin.sym} 1300 520 0 1 {name=l68 lab=dvdd}
-T {150 fF in about 0.3 ns} 1320 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=MNS1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 490 0 1 {name=l69 lab=s1b}
-C {lab_pin.sym} 1580 520 0 0 {name=l70 lab=a}
-C {lab_pin.sym} 1620 550 0 1 {name=l71 lab=dvss}
-C {lab_pin.sym} 1620 520 0 1 {name=l72 lab=dvss}
-T {150 fF in about 0.3 ns} 1640 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPD1 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l73 lab=d1}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=a}
-C {lab_pin.sym} 20 750 0 1 {name=l75 lab=dvdd}
-C {lab_pin.sym} 20 780 0 1 {name=l76 lab=dvdd}
-T {long channel sets the c1 lag} 40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=MND1 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 1 {name=l77 lab=d1}
-C {lab_pin.sym} 300 780 0 0 {name=l78 lab=a}
-C {lab_pin.sym} 340 810 0 1 {name=l79 lab=dvss}
-C {lab_pin.sym} 340 780 0 1 {name=l80 lab=dvss}
-T {long channel sets the c1 lag} 360 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=MPD2 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 810 0 1 {name=l81 lab=ad}
-C {lab_pin.sym} 620 780 0 0 {name=l82 lab=d1}
-C {lab_pin.sym} 660 750 0 1 {name=l83 lab=dvdd}
-C {lab_pin.sym} 660 780 0 1 {name=l84 lab=dvdd}
-T {long channel sets the c1 lag} 680 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=MND2 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 750 0 1 {name=l85 lab=ad}
-C {lab_pin.sym} 940 780 0 0 {name=l86 lab=d1}
-C {lab_pin.sym} 980 810 0 1 {name=l87 lab=dvss}
-C {lab_pin.sym} 980 780 0 1 {name=l88 lab=dvss}
-T {long channel sets the c1 lag} 1000 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 780 0 0 {name=MPE1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 810 0 1 {name=l89 lab=cx}
-C {lab_pin.sym} 1260 780 0 0 {name=l90 lab=a}
-C {lab_pin.sym} 1300 750 0 1 {name=l91 lab=dvdd}
-C {lab_pin.sym} 1300 780 0 1 {name=l92 lab=dvdd}
-T {series pair, drives c1 stages} 1320 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=MPE2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 810 0 1 {name=l93 lab=c1n}
-C {lab_pin.sym} 1580 780 0 0 {name=l94 lab=ad}
-C {lab_pin.sym} 1620 750 0 1 {name=l95 lab=cx}
-C {lab_pin.sym} 1620 780 0 1 {name=l96 lab=dvdd}
-T {series pair, drives c1 stages} 1640 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MNE1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=c1n}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=a}
-C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=dvss}
-C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=dvss}
-T {drives c1 stages} 40 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=MNE2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1010 0 1 {name=l101 lab=c1n}
-C {lab_pin.sym} 300 1040 0 0 {name=l102 lab=ad}
-C {lab_pin.sym} 340 1070 0 1 {name=l103 lab=dvss}
-C {lab_pin.sym} 340 1040 0 1 {name=l104 lab=dvss}
-T {drives c1 stages} 360 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=MPC1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1070 0 1 {name=l105 lab=c1}
-C {lab_pin.sym} 620 1040 0 0 {name=l106 lab=c1n}
-C {lab_pin.sym} 660 1010 0 1 {name=l107 lab=dvdd}
-C {lab_pin.sym} 660 1040 0 1 {name=l108 lab=dvdd}
-T {250 fF in about 0.3 ns} 680 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1040 0 0 {name=MNC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1010 0 1 {name=l109 lab=c1}
-C {lab_pin.sym} 940 1040 0 0 {name=l110 lab=c1n}
-C {lab_pin.sym} 980 1070 0 1 {name=l111 lab=dvss}
-C {lab_pin.sym} 980 1040 0 1 {name=l112 lab=dvss}
-T {250 fF in about 0.3 ns} 1000 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1040 0 0 {name=MPCX l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1070 0 1 {name=l113 lab=c1x}
-C {lab_pin.sym} 1260 1040 0 0 {name=l114 lab=c1n}
-C {lab_pin.sym} 1300 1010 0 1 {name=l115 lab=dvdd}
-C {lab_pin.sym} 1300 1040 0 1 {name=l116 lab=dvdd}
-T {predriver for c1b} 1320 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MNCX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1010 0 1 {name=l117 lab=c1x}
-C {lab_pin.sym} 1580 1040 0 0 {name=l118 lab=c1n}
-C {lab_pin.sym} 1620 1070 0 1 {name=l119 lab=dvss}
-C {lab_pin.sym} 1620 1040 0 1 {name=l120 lab=dvss}
-T {predriver for c1b} 1640 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPC1B l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 1 {name=l121 lab=c1b}
-C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=c1x}
-C {lab_pin.sym} 20 1270 0 1 {name=l123 lab=dvdd}
-C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=dvdd}
-T {250 fF in about 0.3 ns} 40 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1300 0 0 {name=MNC1B l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1270 0 1 {name=l125 lab=c1b}
-C {lab_pin.sym} 300 1300 0 0 {name=l126 lab=c1x}
-C {lab_pin.sym} 340 1330 0 1 {name=l127 lab=dvss}
-C {lab_pin.sym} 340 1300 0 1 {name=l128 lab=dvss}
-T {250 fF in about 0.3 ns} 360 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1300 0 0 {name=MPB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1330 0 1 {name=l129 lab=bx}
-C {lab_pin.sym} 620 1300 0 0 {name=l130 lab=phi2}
-C {lab_pin.sym} 660 1270 0 1 {name=l131 lab=dvdd}
-C {lab_pin.sym} 660 1300 0 1 {name=l132 lab=dvdd}
-T {series pair, drives two stages} 680 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=MPB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1330 0 1 {name=l133 lab=n2}
-C {lab_pin.sym} 940 1300 0 0 {name=l134 lab=rst}
-C {lab_pin.sym} 980 1270 0 1 {name=l135 lab=bx}
-C {lab_pin.sym} 980 1300 0 1 {name=l136 lab=dvdd}
-T {series pair, drives two stages} 1000 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1300 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1270 0 1 {name=l137 lab=n2}
-C {lab_pin.sym} 1260 1300 0 0 {name=l138 lab=phi2}
-C {lab_pin.sym} 1300 1330 0 1 {name=l139 lab=dvss}
-C {lab_pin.sym} 1300 1300 0 1 {name=l140 lab=dvss}
-T {drives two stages} 1320 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 1 {name=l141 lab=n2}
-C {lab_pin.sym} 1580 1300 0 0 {name=l142 lab=rst}
-C {lab_pin.sym} 1620 1330 0 1 {name=l143 lab=dvss}
-C {lab_pin.sym} 1620 1300 0 1 {name=l144 lab=dvss}
-T {drives two stages} 1640 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 1 {name=l145 lab=s2}
-C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=n2}
-C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=dvdd}
-C {lab_pin.sym} 20 1560 0 1 {name=l148 lab=dvdd}
-T {150 fF in about 0.3 ns} 40 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=MNS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1530 0 1 {name=l149 lab=s2}
-C {lab_pin.sym} 300 1560 0 0 {name=l150 lab=n2}
-C {lab_pin.sym} 340 1590 0 1 {name=l151 lab=dvss}
-C {lab_pin.sym} 340 1560 0 1 {name=l152 lab=dvss}
-T {150 fF in about 0.3 ns} 360 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1560 0 0 {name=MPBX l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1590 0 1 {name=l153 lab=s2x}
-C {lab_pin.sym} 620 1560 0 0 {name=l154 lab=n2}
-C {lab_pin.sym} 660 1530 0 1 {name=l155 lab=dvdd}
-C {lab_pin.sym} 660 1560 0 1 {name=l156 lab=dvdd}
-T {predriver for s2b} 680 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1560 0 0 {name=MNBX l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1530 0 1 {name=l157 lab=s2x}
-C {lab_pin.sym} 940 1560 0 0 {name=l158 lab=n2}
-C {lab_pin.sym} 980 1590 0 1 {name=l159 lab=dvss}
-C {lab_pin.sym} 980 1560 0 1 {name=l160 lab=dvss}
-T {predriver for s2b} 1000 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1560 0 0 {name=MPS2B l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1590 0 1 {name=l161 lab=s2b}
-C {lab_pin.sym} 1260 1560 0 0 {name=l162 lab=s2x}
-C {lab_pin.sym} 1300 1530 0 1 {name=l163 lab=dvdd}
-C {lab_pin.sym} 1300 1560 0 1 {name=l164 lab=dvdd}
-T {150 fF in about 0.3 ns} 1320 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MNS2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 1 {name=l165 lab=s2b}
-C {lab_pin.sym} 1580 1560 0 0 {name=l166 lab=s2x}
-C {lab_pin.sym} 1620 1590 0 1 {name=l167 lab=dvss}
-C {lab_pin.sym} 1620 1560 0 1 {name=l168 lab=dvss}
-T {150 fF in about 0.3 ns} 1640 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPK l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1850 0 1 {name=l169 lab=k}
-C {lab_pin.sym} -20 1820 0 0 {name=l170 lab=phi2}
-C {lab_pin.sym} 20 1790 0 1 {name=l171 lab=dvdd}
-C {lab_pin.sym} 20 1820 0 1 {name=l172 lab=dvdd}
-T {50 fF comparator reset} 40 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1820 0 0 {name=MNK l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1790 0 1 {name=l173 lab=k}
-C {lab_pin.sym} 300 1820 0 0 {name=l174 lab=phi2}
-C {lab_pin.sym} 340 1850 0 1 {name=l175 lab=dvss}
-C {lab_pin.sym} 340 1820 0 1 {name=l176 lab=dvss}
-T {50 fF comparator reset} 360 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1820 0 0 {name=MPKB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1850 0 1 {name=l177 lab=kb}
-C {lab_pin.sym} 620 1820 0 0 {name=l178 lab=k}
-C {lab_pin.sym} 660 1790 0 1 {name=l179 lab=dvdd}
-C {lab_pin.sym} 660 1820 0 1 {name=l180 lab=dvdd}
-T {50 fF comparator reset} 680 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1820 0 0 {name=MNKB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1790 0 1 {name=l181 lab=kb}
-C {lab_pin.sym} 940 1820 0 0 {name=l182 lab=k}
-C {lab_pin.sym} 980 1850 0 1 {name=l183 lab=dvss}
-C {lab_pin.sym} 980 1820 0 1 {name=l184 lab=dvss}
-T {50 fF comparator reset} 1000 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1820 0 0 {name=MPCK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1850 0 1 {name=l185 lab=ck}
-C {lab_pin.sym} 1260 1820 0 0 {name=l186 lab=phi2}
-C {lab_pin.sym} 1300 1790 0 1 {name=l187 lab=dvdd}
-C {lab_pin.sym} 1300 1820 0 1 {name=l188 lab=dvdd}
-T {one register clock pin} 1320 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1820 0 0 {name=MNCK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1790 0 1 {name=l189 lab=ck}
-C {lab_pin.sym} 1580 1820 0 0 {name=l190 lab=phi2}
-C {lab_pin.sym} 1620 1850 0 1 {name=l191 lab=dvss}
-C {lab_pin.sym} 1620 1820 0 1 {name=l192 lab=dvss}
-T {one register clock pin} 1640 1870 0 0 0.2 0.2 {}
-C {capa.sym} 0 2080 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 2050 0 0 {name=l193 lab=s1}
-C {lab_pin.sym} 0 2110 0 0 {name=l194 lab=dvss}
-T {wire estimate} 40 2130 0 0 0.2 0.2 {}
-C {capa.sym} 320 2080 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 320 2050 0 0 {name=l195 lab=s1b}
-C {lab_pin.sym} 320 2110 0 0 {name=l196 lab=dvss}
-T {wire estimate} 360 2130 0 0 0.2 0.2 {}
-C {capa.sym} 640 2080 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 640 2050 0 0 {name=l197 lab=c1}
-C {lab_pin.sym} 640 2110 0 0 {name=l198 lab=dvss}
-T {wire estimate} 680 2130 0 0 0.2 0.2 {}
-C {capa.sym} 960 2080 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 960 2050 0 0 {name=l199 lab=c1b}
-C {lab_pin.sym} 960 2110 0 0 {name=l200 lab=dvss}
-T {wire estimate} 1000 2130 0 0 0.2 0.2 {}
+N 20 -30 20 -50 {}
+C {lab_pin.sym} 20 -50 0 1 {name=l3 lab=dvdd}
+N 20 0 20 -30 {}
+T {local reset only} 40 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNR0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 150 0 0 {name=l6 lab=rst}
+N 20 180 20 200 {}
+C {lab_pin.sym} 20 200 0 1 {name=l7 lab=dvss}
+N 20 150 20 180 {}
+T {local reset only} 40 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 320 30 320 70 {}
+N 320 70 320 120 {}
+C {lab_pin.sym} 320 70 0 0 {name=l9 lab=ra}
+C {lab_pin.sym} 280 0 0 0 {name=l10 lab=rsn}
+N 320 -30 320 -50 {}
+C {lab_pin.sym} 320 -50 0 1 {name=l11 lab=dvdd}
+N 320 0 320 -30 {}
+T {s/h-a reset switches} 340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MNR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 150 0 0 {name=l14 lab=rsn}
+N 320 180 320 200 {}
+C {lab_pin.sym} 320 200 0 1 {name=l15 lab=dvss}
+N 320 150 320 180 {}
+T {s/h-a reset switches} 340 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 620 30 620 70 {}
+N 620 70 620 120 {}
+C {lab_pin.sym} 620 70 0 0 {name=l17 lab=rab}
+C {lab_pin.sym} 580 0 0 0 {name=l18 lab=ra}
+N 620 -30 620 -50 {}
+C {lab_pin.sym} 620 -50 0 1 {name=l19 lab=dvdd}
+N 620 0 620 -30 {}
+T {s/h-a reset switches} 640 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 150 0 0 {name=l22 lab=ra}
+N 620 180 620 200 {}
+C {lab_pin.sym} 620 200 0 1 {name=l23 lab=dvss}
+N 620 150 620 180 {}
+T {s/h-a reset switches} 640 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPR3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 30 920 70 {}
+N 920 70 920 120 {}
+C {lab_pin.sym} 920 70 0 0 {name=l25 lab=rstb}
+C {lab_pin.sym} 880 0 0 0 {name=l26 lab=ra}
+N 920 -30 920 -50 {}
+C {lab_pin.sym} 920 -50 0 1 {name=l27 lab=dvdd}
+N 920 0 920 -30 {}
+T {one register pin} 940 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MNR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 150 0 0 {name=l30 lab=ra}
+N 920 180 920 200 {}
+C {lab_pin.sym} 920 200 0 1 {name=l31 lab=dvss}
+N 920 150 920 180 {}
+T {one register pin} 940 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 530 20 570 {}
+N 20 570 20 620 {}
+C {lab_pin.sym} 20 570 0 0 {name=l33 lab=n1}
+C {lab_pin.sym} -20 500 0 0 {name=l34 lab=phi1}
+N 20 470 20 450 {}
+C {lab_pin.sym} 20 450 0 1 {name=l35 lab=dvdd}
+N 20 500 20 470 {}
+T {drives two stages} 40 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 500 0 0 {name=MPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 170 530 170 550 {}
+C {lab_pin.sym} 170 550 0 1 {name=l37 lab=n1}
+C {lab_pin.sym} 130 500 0 0 {name=l38 lab=rsn}
+N 170 470 170 450 {}
+C {lab_pin.sym} 170 450 0 1 {name=l39 lab=dvdd}
+N 170 500 170 470 {}
+T {drives two stages} 190 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=MNA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 650 0 0 {name=l42 lab=phi1}
+N 20 680 20 720 {}
+N 20 720 20 770 {}
+C {lab_pin.sym} 20 720 0 0 {name=l43 lab=na}
+N 20 650 90 650 {}
+C {lab_pin.sym} 90 650 0 1 {name=l44 lab=dvss}
+T {series pair, drives two stages} 40 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=l46 lab=rsn}
+N 20 830 20 850 {}
+C {lab_pin.sym} 20 850 0 1 {name=l47 lab=dvss}
+N 20 800 20 830 {}
+T {series pair, drives two stages} 40 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 500 0 0 {name=MPS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 470 530 470 570 {}
+N 470 570 470 620 {}
+C {lab_pin.sym} 470 570 0 0 {name=l49 lab=s1}
+C {lab_pin.sym} 430 500 0 0 {name=l50 lab=n1}
+N 470 470 470 450 {}
+C {lab_pin.sym} 470 450 0 1 {name=l51 lab=dvdd}
+N 470 500 470 470 {}
+T {150 fF in about 0.3 ns} 490 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 650 0 0 {name=MNS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 650 0 0 {name=l54 lab=n1}
+N 470 680 470 700 {}
+C {lab_pin.sym} 470 700 0 1 {name=l55 lab=dvss}
+N 470 650 470 680 {}
+T {150 fF in about 0.3 ns} 490 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 500 0 0 {name=MPA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 770 530 770 570 {}
+N 770 570 770 620 {}
+C {lab_pin.sym} 770 570 0 0 {name=l57 lab=a}
+C {lab_pin.sym} 730 500 0 0 {name=l58 lab=n1}
+N 770 470 770 450 {}
+C {lab_pin.sym} 770 450 0 1 {name=l59 lab=dvdd}
+N 770 500 770 470 {}
+T {fans out to three gates} 790 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 650 0 0 {name=MNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 650 0 0 {name=l62 lab=n1}
+N 770 680 770 700 {}
+C {lab_pin.sym} 770 700 0 1 {name=l63 lab=dvss}
+N 770 650 770 680 {}
+T {fans out to three gates} 790 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 500 0 0 {name=MPS1B l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1070 530 1070 570 {}
+N 1070 570 1070 620 {}
+C {lab_pin.sym} 1070 570 0 0 {name=l65 lab=s1b}
+C {lab_pin.sym} 1030 500 0 0 {name=l66 lab=a}
+N 1070 470 1070 450 {}
+C {lab_pin.sym} 1070 450 0 1 {name=l67 lab=dvdd}
+N 1070 500 1070 470 {}
+T {150 fF in about 0.3 ns} 1090 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 650 0 0 {name=MNS1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1030 650 0 0 {name=l70 lab=a}
+N 1070 680 1070 700 {}
+C {lab_pin.sym} 1070 700 0 1 {name=l71 lab=dvss}
+N 1070 650 1070 680 {}
+T {150 fF in about 0.3 ns} 1090 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 500 0 0 {name=MPD1 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1370 530 1370 570 {}
+N 1370 570 1370 620 {}
+C {lab_pin.sym} 1370 570 0 0 {name=l73 lab=d1}
+C {lab_pin.sym} 1330 500 0 0 {name=l74 lab=a}
+N 1370 470 1370 450 {}
+C {lab_pin.sym} 1370 450 0 1 {name=l75 lab=dvdd}
+N 1370 500 1370 470 {}
+T {long channel sets the c1 lag} 1390 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 650 0 0 {name=MND1 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 650 0 0 {name=l78 lab=a}
+N 1370 680 1370 700 {}
+C {lab_pin.sym} 1370 700 0 1 {name=l79 lab=dvss}
+N 1370 650 1370 680 {}
+T {long channel sets the c1 lag} 1390 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 500 0 0 {name=MPD2 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1670 530 1670 570 {}
+N 1670 570 1670 620 {}
+C {lab_pin.sym} 1670 570 0 0 {name=l81 lab=ad}
+C {lab_pin.sym} 1630 500 0 0 {name=l82 lab=d1}
+N 1670 470 1670 450 {}
+C {lab_pin.sym} 1670 450 0 1 {name=l83 lab=dvdd}
+N 1670 500 1670 470 {}
+T {long channel sets the c1 lag} 1690 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 650 0 0 {name=MND2 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1630 650 0 0 {name=l86 lab=d1}
+N 1670 680 1670 700 {}
+C {lab_pin.sym} 1670 700 0 1 {name=l87 lab=dvss}
+N 1670 650 1670 680 {}
+T {long channel sets the c1 lag} 1690 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 500 0 0 {name=MPE1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1970 530 1970 570 {}
+N 1970 570 1970 620 {}
+C {lab_pin.sym} 1970 570 0 0 {name=l89 lab=cx}
+C {lab_pin.sym} 1930 500 0 0 {name=l90 lab=a}
+N 1970 470 1970 450 {}
+C {lab_pin.sym} 1970 450 0 1 {name=l91 lab=dvdd}
+N 1970 500 1970 470 {}
+T {series pair, drives c1 stages} 1990 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 650 0 0 {name=MPE2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1970 680 1970 720 {}
+N 1970 720 1970 770 {}
+C {lab_pin.sym} 1970 720 0 0 {name=l93 lab=c1n}
+C {lab_pin.sym} 1930 650 0 0 {name=l94 lab=ad}
+N 1970 650 2040 650 {}
+C {lab_pin.sym} 2040 650 0 1 {name=l96 lab=dvdd}
+T {series pair, drives c1 stages} 1990 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 800 0 0 {name=MNE1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1930 800 0 0 {name=l98 lab=a}
+N 1970 830 1970 850 {}
+C {lab_pin.sym} 1970 850 0 1 {name=l99 lab=dvss}
+N 1970 800 1970 830 {}
+T {drives c1 stages} 1990 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MNE2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2120 770 2120 750 {}
+C {lab_pin.sym} 2120 750 0 1 {name=l101 lab=c1n}
+C {lab_pin.sym} 2080 800 0 0 {name=l102 lab=ad}
+N 2120 830 2120 850 {}
+C {lab_pin.sym} 2120 850 0 1 {name=l103 lab=dvss}
+N 2120 800 2120 830 {}
+T {drives c1 stages} 2140 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MPC1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 530 2420 570 {}
+N 2420 570 2420 620 {}
+C {lab_pin.sym} 2420 570 0 0 {name=l105 lab=c1}
+C {lab_pin.sym} 2380 500 0 0 {name=l106 lab=c1n}
+N 2420 470 2420 450 {}
+C {lab_pin.sym} 2420 450 0 1 {name=l107 lab=dvdd}
+N 2420 500 2420 470 {}
+T {250 fF in about 0.3 ns} 2440 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 650 0 0 {name=MNC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 650 0 0 {name=l110 lab=c1n}
+N 2420 680 2420 700 {}
+C {lab_pin.sym} 2420 700 0 1 {name=l111 lab=dvss}
+N 2420 650 2420 680 {}
+T {250 fF in about 0.3 ns} 2440 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 500 0 0 {name=MPCX l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2720 530 2720 570 {}
+N 2720 570 2720 620 {}
+C {lab_pin.sym} 2720 570 0 0 {name=l113 lab=c1x}
+C {lab_pin.sym} 2680 500 0 0 {name=l114 lab=c1n}
+N 2720 470 2720 450 {}
+C {lab_pin.sym} 2720 450 0 1 {name=l115 lab=dvdd}
+N 2720 500 2720 470 {}
+T {predriver for c1b} 2740 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 650 0 0 {name=MNCX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 650 0 0 {name=l118 lab=c1n}
+N 2720 680 2720 700 {}
+C {lab_pin.sym} 2720 700 0 1 {name=l119 lab=dvss}
+N 2720 650 2720 680 {}
+T {predriver for c1b} 2740 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 500 0 0 {name=MPC1B l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3020 530 3020 570 {}
+N 3020 570 3020 620 {}
+C {lab_pin.sym} 3020 570 0 0 {name=l121 lab=c1b}
+C {lab_pin.sym} 2980 500 0 0 {name=l122 lab=c1x}
+N 3020 470 3020 450 {}
+C {lab_pin.sym} 3020 450 0 1 {name=l123 lab=dvdd}
+N 3020 500 3020 470 {}
+T {250 fF in about 0.3 ns} 3040 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 650 0 0 {name=MNC1B l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 650 0 0 {name=l126 lab=c1x}
+N 3020 680 3020 700 {}
+C {lab_pin.sym} 3020 700 0 1 {name=l127 lab=dvss}
+N 3020 650 3020 680 {}
+T {250 fF in about 0.3 ns} 3040 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1130 20 1170 {}
+N 20 1170 20 1220 {}
+C {lab_pin.sym} 20 1170 0 0 {name=l129 lab=bx}
+C {lab_pin.sym} -20 1100 0 0 {name=l130 lab=phi2}
+N 20 1070 20 1050 {}
+C {lab_pin.sym} 20 1050 0 1 {name=l131 lab=dvdd}
+N 20 1100 20 1070 {}
+T {series pair, drives two stages} 40 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MPB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1280 20 1320 {}
+N 20 1320 20 1370 {}
+C {lab_pin.sym} 20 1320 0 0 {name=l133 lab=n2}
+C {lab_pin.sym} -20 1250 0 0 {name=l134 lab=rst}
+N 20 1250 90 1250 {}
+C {lab_pin.sym} 90 1250 0 1 {name=l136 lab=dvdd}
+T {series pair, drives two stages} 40 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1400 0 0 {name=l138 lab=phi2}
+N 20 1430 20 1450 {}
+C {lab_pin.sym} 20 1450 0 1 {name=l139 lab=dvss}
+N 20 1400 20 1430 {}
+T {drives two stages} 40 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 1400 0 0 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 170 1370 170 1350 {}
+C {lab_pin.sym} 170 1350 0 1 {name=l141 lab=n2}
+C {lab_pin.sym} 130 1400 0 0 {name=l142 lab=rst}
+N 170 1430 170 1450 {}
+C {lab_pin.sym} 170 1450 0 1 {name=l143 lab=dvss}
+N 170 1400 170 1430 {}
+T {drives two stages} 190 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1100 0 0 {name=MPS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 470 1130 470 1170 {}
+N 470 1170 470 1220 {}
+C {lab_pin.sym} 470 1170 0 0 {name=l145 lab=s2}
+C {lab_pin.sym} 430 1100 0 0 {name=l146 lab=n2}
+N 470 1070 470 1050 {}
+C {lab_pin.sym} 470 1050 0 1 {name=l147 lab=dvdd}
+N 470 1100 470 1070 {}
+T {150 fF in about 0.3 ns} 490 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 1250 0 0 {name=MNS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 1250 0 0 {name=l150 lab=n2}
+N 470 1280 470 1300 {}
+C {lab_pin.sym} 470 1300 0 1 {name=l151 lab=dvss}
+N 470 1250 470 1280 {}
+T {150 fF in about 0.3 ns} 490 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 1100 0 0 {name=MPBX l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 770 1130 770 1170 {}
+N 770 1170 770 1220 {}
+C {lab_pin.sym} 770 1170 0 0 {name=l153 lab=s2x}
+C {lab_pin.sym} 730 1100 0 0 {name=l154 lab=n2}
+N 770 1070 770 1050 {}
+C {lab_pin.sym} 770 1050 0 1 {name=l155 lab=dvdd}
+N 770 1100 770 1070 {}
+T {predriver for s2b} 790 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1250 0 0 {name=MNBX l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 1250 0 0 {name=l158 lab=n2}
+N 770 1280 770 1300 {}
+C {lab_pin.sym} 770 1300 0 1 {name=l159 lab=dvss}
+N 770 1250 770 1280 {}
+T {predriver for s2b} 790 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 1100 0 0 {name=MPS2B l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1070 1130 1070 1170 {}
+N 1070 1170 1070 1220 {}
+C {lab_pin.sym} 1070 1170 0 0 {name=l161 lab=s2b}
+C {lab_pin.sym} 1030 1100 0 0 {name=l162 lab=s2x}
+N 1070 1070 1070 1050 {}
+C {lab_pin.sym} 1070 1050 0 1 {name=l163 lab=dvdd}
+N 1070 1100 1070 1070 {}
+T {150 fF in about 0.3 ns} 1090 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 1250 0 0 {name=MNS2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1030 1250 0 0 {name=l166 lab=s2x}
+N 1070 1280 1070 1300 {}
+C {lab_pin.sym} 1070 1300 0 1 {name=l167 lab=dvss}
+N 1070 1250 1070 1280 {}
+T {150 fF in about 0.3 ns} 1090 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1100 0 0 {name=MPK l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1370 1130 1370 1170 {}
+N 1370 1170 1370 1220 {}
+C {lab_pin.sym} 1370 1170 0 0 {name=l169 lab=k}
+C {lab_pin.sym} 1330 1100 0 0 {name=l170 lab=phi2}
+N 1370 1070 1370 1050 {}
+C {lab_pin.sym} 1370 1050 0 1 {name=l171 lab=dvdd}
+N 1370 1100 1370 1070 {}
+T {50 fF comparator reset} 1390 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1250 0 0 {name=MNK l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 1250 0 0 {name=l174 lab=phi2}
+N 1370 1280 1370 1300 {}
+C {lab_pin.sym} 1370 1300 0 1 {name=l175 lab=dvss}
+N 1370 1250 1370 1280 {}
+T {50 fF comparator reset} 1390 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 1100 0 0 {name=MPKB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1670 1130 1670 1170 {}
+N 1670 1170 1670 1220 {}
+C {lab_pin.sym} 1670 1170 0 0 {name=l177 lab=kb}
+C {lab_pin.sym} 1630 1100 0 0 {name=l178 lab=k}
+N 1670 1070 1670 1050 {}
+C {lab_pin.sym} 1670 1050 0 1 {name=l179 lab=dvdd}
+N 1670 1100 1670 1070 {}
+T {50 fF comparator reset} 1690 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1250 0 0 {name=MNKB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1630 1250 0 0 {name=l182 lab=k}
+N 1670 1280 1670 1300 {}
+C {lab_pin.sym} 1670 1300 0 1 {name=l183 lab=dvss}
+N 1670 1250 1670 1280 {}
+T {50 fF comparator reset} 1690 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 1100 0 0 {name=MPCK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1970 1130 1970 1170 {}
+N 1970 1170 1970 1220 {}
+C {lab_pin.sym} 1970 1170 0 0 {name=l185 lab=ck}
+C {lab_pin.sym} 1930 1100 0 0 {name=l186 lab=phi2}
+N 1970 1070 1970 1050 {}
+C {lab_pin.sym} 1970 1050 0 1 {name=l187 lab=dvdd}
+N 1970 1100 1970 1070 {}
+T {one register clock pin} 1990 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 1250 0 0 {name=MNCK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1930 1250 0 0 {name=l190 lab=phi2}
+N 1970 1280 1970 1300 {}
+C {lab_pin.sym} 1970 1300 0 1 {name=l191 lab=dvss}
+N 1970 1250 1970 1280 {}
+T {one register clock pin} 1990 1320 0 0 0.2 0.2 {}
+C {capa.sym} 0 1700 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 0 1670 0 0 {name=l193 lab=s1}
+C {lab_pin.sym} 0 1730 0 0 {name=l194 lab=dvss}
+T {wire estimate} 40 1750 0 0 0.2 0.2 {}
+C {capa.sym} 300 1700 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 300 1670 0 0 {name=l195 lab=s1b}
+C {lab_pin.sym} 300 1730 0 0 {name=l196 lab=dvss}
+T {wire estimate} 340 1750 0 0 0.2 0.2 {}
+C {capa.sym} 600 1700 0 0 {name=Cw3 m=1 value=5f}
+C {lab_pin.sym} 600 1670 0 0 {name=l197 lab=c1}
+C {lab_pin.sym} 600 1730 0 0 {name=l198 lab=dvss}
+T {wire estimate} 640 1750 0 0 0.2 0.2 {}
+C {capa.sym} 900 1700 0 0 {name=Cw4 m=1 value=5f}
+C {lab_pin.sym} 900 1670 0 0 {name=l199 lab=c1b}
+C {lab_pin.sym} 900 1730 0 0 {name=l200 lab=dvss}
+T {wire estimate} 940 1750 0 0 0.2 0.2 {}
