@@ -59,12 +59,9 @@ signoff: venv netlists build/sample_hold.spice
 	exit $$status
 
 # what CI runs: tests, both sign-off runs, and the list of what is still open
-check: venv netlists build/sample_hold.spice
-	$(PYTHON) -m pytest -q tests
-	status=0; \
-	signoff run signoff/sidsm.toml || status=1; \
-	signoff run signoff/sample_hold.toml || status=1; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+check: test
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	  echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
