@@ -11,7 +11,7 @@ vtap_cmp avdd avdd_cmp 0
 vtap_bias avdd avdd_bias 0
 
 * bias and clocks
-xbias avdd_bias avss iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd_bias avss iref vx vz vcas1 vcas2 vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd dvss phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstb clockgen
 xdump avdd_dump avss vx ibdump dump dump
 
@@ -24,9 +24,9 @@ xsdn x1n dump cdn c1b c1 avss steer
 
 * integrator 1 takes the pins and dac1, and its S/H-B copy feeds integrator 2
 * copies that nothing reads cancel on the dump
-xint1 avdd_int1 avss dvdd dvss x1p x1n s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vz
+xint1 avdd_int1 avss dvdd dvss x1p x1n s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vz vcas1
 + dump dump cb1p cb1n integrator
-xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vz
+xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vz vcas2
 + ca2p ca2n dump dump integrator
 
 * summing nodes in phi1, dump otherwise
