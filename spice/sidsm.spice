@@ -13,7 +13,7 @@ vtap_bias avdd avdd_bias 0
 * bias and clocks
 xbias avdd_bias avss iref vx vz vcas1 vcas2 vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd dvss phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstb clockgen
-xdump avdd_dump avss vx ibdump dump dump
+xdump avdd_dump avss ibdump dump dump
 
 * integrator 1's X nodes take a pin-sized capacitor in phi2, so that S/H-B1 samples on the
 * same node capacitance as S/H-A1 and both memory loops cross over together
@@ -27,7 +27,11 @@ xsdn x1n dump cdn c1b c1 avss steer
 xint1 avdd_int1 avss dvdd dvss x1p x1n s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vz vcas1
 + dump dump cb1p cb1n integrator
 xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vz vcas2
-+ ca2p ca2n dump dump integrator
++ ca2p ca2n dump dump integrator2
+
+* integrator 2's X nodes: a small mim sets the loop crossover of its cells
+xcx2p x2p avss cap_cmim w=10u l=10u m=1
+xcx2n x2n avss cap_cmim w=10u l=10u m=1
 
 * summing nodes in phi1, dump otherwise
 xpinp x1p dump iinp c1 c1b avss steer
