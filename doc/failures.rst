@@ -88,3 +88,44 @@ With reltol at 1e-3 the whole-circuit runs took half the CPU time and gave the s
 stopped with a time step too small (at a pin node or a bias node). More Newton iterations
 (itl4 = 100) did not help; a tighter charge tolerance or reltol 2e-4 passed the one case that
 was tried again. The runs keep reltol at 1e-4, where none of the eighteen failed.
+
+Rebuilt memory cell: pins behind the steering switches
+------------------------------------------------------
+The rebuilt cell had 57 to 60 degrees of margin alone, with 2.4 pF on X. In the whole circuit at
+ss_cold S/H-A1 oscillated near 600 MHz from the first periods on, and a period took 930 time
+points instead of 225. The 2 pF of each input pin reaches X1 through a steering NMOS whose
+overdrive is about 0.08 V at ss_cold, so above 50 MHz X1 looked resistive, the loop gain stayed
+near 12 dB up to 300 MHz (an integrator-1 loop probe with the pins, dac1 and both cells, phases
+held static) and the loop crossed near 1 GHz, past the mirror poles. A 2 pF MIM switched onto X1 in
+phi2, meant to match the pin for S/H-B1, had the same fault. Each X1 node now carries a 2 pF MIM of
+its own, and the probe gives 63 to 82 degrees over the three corners at J - 89 and J + 89 uA.
+
+Integrator 2 reset below its zero state
+---------------------------------------
+At ss_cold the integrator-2 S/H-B saturated at reset release and never recovered (short whole
+run, 20 periods). The reset level came from a memory replica in xbias fed by the S/H's own ib, so
+in integrator 2 it ran at a quarter of the density of its memory and reset S/H-A2 about 0.2 V below
+its zero-state gate. Every cell now resets to vz, the integrator-1 memory replica at J density,
+which is also the zero-state gate of the quarter-size integrator-2 memory.
+
+Memory cascode bias scaled with ib
+----------------------------------
+The first memory cascode bias sat a replica cascode on a resistor fed by the S/H's ib. In
+integrator 2 the drop fell to a quarter and put the memory drain near 0.09 V, in triode at
+J2 + 22 uA. The bias block now makes vcas1 and vcas2 from 14 uA each, one replica at the density
+of each integrator's cascode, so both memory drains sit 0.3 to 0.5 V above avss.
+
+Steering break before make
+--------------------------
+The first whole-circuit run of the rebuilt cell (tt, +0.25 of full scale) stopped at 14.9 us with a
+time step too small at node iinp, 0.8 ns after phi2 rose. c1b was c1 inverted twice more, so at
+each falling edge of c1 the pins and dac outputs were connected to nothing for about one inverter
+delay, and a floating pin node is where the PSP junction overflow described in the tool notes
+starts. clockgen now makes c1 and c1b with a cross-coupled NAND pair, so each closes before the
+other opens.
+
+Copy block of integrator 2 at integrator-1 currents
+---------------------------------------------------
+With integrator-2 copies at half its memory, every current of its copy block equalled that of
+integrator 1, and the analog power rose to 2.55 mW at tt (short whole run). The copies are now a
+quarter of the integrator-2 memory, and the analog power is 2.42 mW.

@@ -15,12 +15,10 @@ xbias avdd_bias avss iref vx vz vcas1 vcas2 vbn vbcn vbp vbcp ib1a ib1b ib2a ib2
 xclock dvdd dvss phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstb clockgen
 xdump avdd_dump avss ibdump dump dump
 
-* integrator 1's X nodes take a pin-sized capacitor in phi2, so that S/H-B1 samples on the
-* same node capacitance as S/H-A1 and both memory loops cross over together
-xcdp cdp avss cap_cmim w=36u l=36u m=1
-xcdn cdn avss cap_cmim w=36u l=36u m=1
-xsdp x1p dump cdp c1b c1 avss steer
-xsdn x1n dump cdn c1b c1 avss steer
+* integrator 1's X nodes carry 2 pF of their own: the pins reach X through switches of a few
+* kilohm at ss_cold, so both cells of integrator 1 close their loops on this capacitor
+xcx1p x1p avss cap_cmim w=36u l=36u m=1
+xcx1n x1n avss cap_cmim w=36u l=36u m=1
 
 * integrator 1 takes the pins and dac1, and its S/H-B copy feeds integrator 2
 * copies that nothing reads cancel on the dump

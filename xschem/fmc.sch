@@ -16,11 +16,10 @@ C {ipin.sym} -400 240 0 0 {name=p_rb lab=rb}
 C {ipin.sym} -400 270 0 0 {name=p_vbp lab=vbp}
 C {ipin.sym} -400 300 0 0 {name=p_vx lab=vx}
 C {ipin.sym} -400 330 0 0 {name=p_vz lab=vz}
-C {ipin.sym} -400 360 0 0 {name=p_vgj lab=vgj}
-C {ipin.sym} -400 390 0 0 {name=p_vbn lab=vbn}
-C {ipin.sym} -400 420 0 0 {name=p_vcas lab=vcas}
-C {ipin.sym} -400 450 0 0 {name=p_vbpc lab=vbpc}
-C {ipin.sym} -400 480 0 0 {name=p_vbnc lab=vbnc}
+C {ipin.sym} -400 360 0 0 {name=p_vbn lab=vbn}
+C {ipin.sym} -400 390 0 0 {name=p_vcas lab=vcas}
+C {ipin.sym} -400 420 0 0 {name=p_vbpc lab=vbpc}
+C {ipin.sym} -400 450 0 0 {name=p_vbnc lab=vbnc}
 T {memory} -60 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MJ l=1u w=22u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=x}
@@ -194,13 +193,13 @@ C {lab_pin.sym} 2580 570 0 0 {name=l108 lab=s}
 C {lab_pin.sym} 2620 540 0 1 {name=l109 lab=g}
 C {lab_pin.sym} 2620 570 0 1 {name=l110 lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 760 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 730 0 1 {name=l111 lab=vgj}
+C {lab_pin.sym} 2620 730 0 1 {name=l111 lab=vz}
 C {lab_pin.sym} 2580 760 0 0 {name=l112 lab=r}
 C {lab_pin.sym} 2620 790 0 1 {name=l113 lab=g}
 C {lab_pin.sym} 2620 760 0 1 {name=l114 lab=avss}
-T {reset to the zero-state level} 2640 800 0 0 0.2 0.2 {}
+T {reset to vz, the memory gate at j} 2640 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 950 0 0 {name=MRP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 980 0 1 {name=l115 lab=vgj}
+C {lab_pin.sym} 2620 980 0 1 {name=l115 lab=vz}
 C {lab_pin.sym} 2580 950 0 0 {name=l116 lab=rb}
 C {lab_pin.sym} 2620 920 0 1 {name=l117 lab=g}
 C {lab_pin.sym} 2620 950 0 1 {name=l118 lab=avdd}
