@@ -1,8 +1,8 @@
 * current-mode sample-and-hold: two feedback memory cells, their bias and the 0.125 copy
 
-.subckt sample_hold avdd avss xp xn s sb r rb ib vx vz vcas cpp cpn cmp cmn
+.subckt sample_hold avdd avss xp xn s sb r rb ib vx vz cpp cpn cmp cmn
 Xbias avdd avss ib vbn vbpc vbnc xbias
-Xp avdd avss xp xp gp s sb r rb ib vx vz vbn vcas vbpc vbnc fmc
-Xn avdd avss xn xn gn s sb r rb ib vx vz vbn vcas vbpc vbnc fmc
-Xcopy avdd avss gp gn cpp cpn vcas ib vbn cmp cmn cmff
+Xp avdd avss xp xp gp s sb r rb ib vx vz vbn vbpc vbnc fmc
+Xn avdd avss xn xn gn s sb r rb ib vx vz vbn vbpc vbnc fmc
+Xcopy avdd avss gp gn cpp cpn vz vbn cmp cmn cmff
 .ends

@@ -9,8 +9,6 @@ C {iopin.sym} -700 -280 0 0 {name=p2 lab=avss}
 C {ipin.sym} -700 -260 0 0 {name=p3 lab=iref}
 C {opin.sym} -700 -240 0 0 {name=p4 lab=vx}
 C {opin.sym} -700 -220 0 0 {name=p5 lab=vz}
-C {opin.sym} -900 -220 0 0 {name=p17 lab=vcas1}
-C {opin.sym} -900 -190 0 0 {name=p18 lab=vcas2}
 C {opin.sym} -700 -200 0 0 {name=p6 lab=vbn}
 C {opin.sym} -700 -180 0 0 {name=p7 lab=vbcn}
 C {opin.sym} -700 -160 0 0 {name=p8 lab=vbp}
@@ -333,30 +331,6 @@ C {capa.sym} 0 900 0 0 {name=Cw6 m=1 value=10f}
 C {lab_pin.sym} 0 870 0 0 {name=l219 lab=vz}
 C {lab_pin.sym} 0 930 0 0 {name=l220 lab=avss}
 T {wire estimate} 40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -300 0 0 {name=M43 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1520 -300 0 0 {name=l301 lab=vbp}
-C {lab_pin.sym} -1480 -330 0 1 {name=l302 lab=avdd}
-N -1480 -300 -1440 -300 {}
-N -1440 -330 -1440 -300 {}
-N -1480 -330 -1440 -330 {}
-T {pmos unit pair: 14 uA into the vx diode} -1420 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -150 0 0 {name=M44 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1520 -150 0 0 {name=l303 lab=vbcp}
-C {lab_pin.sym} -1460 -150 0 1 {name=l304 lab=avdd}
-N -1480 -150 -1460 -150 {}
-N -1480 -270 -1480 -180 {}
-C {lab_pin.sym} -1480 -225 0 1 {name=l315 lab=ypx}
-T {pmos cascode} -1420 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1500 0 0 0 {name=M45 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -1480 -120 -1480 -30 {}
-C {lab_pin.sym} -1480 -75 0 1 {name=l305 lab=vx}
-N -1520 0 -1540 0 {}
-N -1540 -75 -1540 0 {}
-N -1540 -75 -1480 -75 {}
-C {lab_pin.sym} -1480 30 0 1 {name=l306 lab=avss}
-N -1480 0 -1460 0 {}
-C {lab_pin.sym} -1460 0 0 1 {name=l307 lab=avss}
-T {vx diode: long, 0.61 to 0.63 V at every corner} -1420 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1500 250 0 0 {name=M46 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1520 250 0 0 {name=l308 lab=vbp}
 C {lab_pin.sym} -1480 220 0 1 {name=l309 lab=avdd}
@@ -381,65 +355,10 @@ C {lab_pin.sym} -1480 580 0 1 {name=l313 lab=avss}
 N -1480 550 -1460 550 {}
 C {lab_pin.sym} -1460 550 0 1 {name=l314 lab=avss}
 T {vz diode: integrator-1 memory at j density, the gate of every loop zero} -1420 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -300 0 0 {name=M49 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -2120 -300 0 0 {name=l511 lab=vbp}
-C {lab_pin.sym} -2080 -330 0 1 {name=l512 lab=avdd}
-N -2080 -300 -2040 -300 {}
-N -2040 -330 -2040 -300 {}
-N -2080 -330 -2040 -330 {}
-T {pmos unit pair: 14 uA} -2020 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -150 0 0 {name=M50 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -2120 -150 0 0 {name=l513 lab=vbcp}
-C {lab_pin.sym} -2060 -150 0 1 {name=l514 lab=avdd}
-N -2080 -150 -2060 -150 {}
-N -2080 -270 -2080 -180 {}
-C {lab_pin.sym} -2080 -225 0 1 {name=l515 lab=ypvcas1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2100 0 0 0 {name=M51 l=0.3u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -2080 -120 -2080 -30 {}
-C {lab_pin.sym} -2080 -75 0 1 {name=l516 lab=vcas1}
-N -2120 0 -2140 0 {}
-N -2140 -75 -2140 0 {}
-N -2140 -75 -2080 -75 {}
-N -2080 0 -2060 0 {}
-C {lab_pin.sym} -2060 0 0 1 {name=l517 lab=avss}
-T {cascode replica at the density of the integrator-1 memory cascode} -2020 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -2080 150 0 0 {name=R3 w=0.5u l=56u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -2080 30 -2080 120 {}
-C {lab_pin.sym} -2080 75 0 1 {name=l518 lab=nvcas1}
-C {lab_pin.sym} -2080 180 0 1 {name=l519 lab=avss}
-T {0.38 V: memory drains 0.3 to 0.45 V} -2020 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1850 -50 0 0 {name=C7 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} -1850 -80 0 1 {name=l5110 lab=vcas1}
-C {lab_pin.sym} -1850 -20 0 1 {name=l5111 lab=avss}
-T {filter: two S/H cascode gates} -1810 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 500 0 0 {name=M52 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -2120 500 0 0 {name=l521 lab=vbp}
-C {lab_pin.sym} -2080 470 0 1 {name=l522 lab=avdd}
-N -2080 500 -2040 500 {}
-N -2040 470 -2040 500 {}
-N -2080 470 -2040 470 {}
-T {pmos unit pair: 14 uA} -2020 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 650 0 0 {name=M53 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -2120 650 0 0 {name=l523 lab=vbcp}
-C {lab_pin.sym} -2060 650 0 1 {name=l524 lab=avdd}
-N -2080 650 -2060 650 {}
-N -2080 530 -2080 620 {}
-C {lab_pin.sym} -2080 575 0 1 {name=l525 lab=ypvcas2}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2100 800 0 0 {name=M54 l=0.3u w=8.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -2080 680 -2080 770 {}
-C {lab_pin.sym} -2080 725 0 1 {name=l526 lab=vcas2}
-N -2120 800 -2140 800 {}
-N -2140 725 -2140 800 {}
-N -2140 725 -2080 725 {}
-N -2080 800 -2060 800 {}
-C {lab_pin.sym} -2060 800 0 1 {name=l527 lab=avss}
-T {cascode replica at the density of the integrator-2 memory cascode} -2020 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -2080 950 0 0 {name=R4 w=0.5u l=56u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -2080 830 -2080 920 {}
-C {lab_pin.sym} -2080 875 0 1 {name=l528 lab=nvcas2}
-C {lab_pin.sym} -2080 980 0 1 {name=l529 lab=avss}
-T {same drop as for integrator 1} -2020 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1850 750 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} -1850 720 0 1 {name=l5210 lab=vcas2}
-C {lab_pin.sym} -1850 780 0 1 {name=l5211 lab=avss}
-T {filter} -1810 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1480 -250 0 0 {name=R5 w=0.5u l=119u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1480 -280 0 1 {name=l330 lab=avdd}
+N -1480 -220 -1480 -130 {}
+C {lab_pin.sym} -1480 -175 0 1 {name=l331 lab=vx}
+T {vx divider: 0.38 of avdd, 12 uA} -1420 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1480 -100 0 0 {name=R6 w=0.5u l=73u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1480 -70 0 1 {name=l332 lab=avss}

@@ -59,12 +59,12 @@ C {lab_pin.sym} 500 380 0 0 {name=l28 lab=vbpc}
 C {lab_pin.sym} 540 350 0 1 {name=l29 lab=avdd}
 C {lab_pin.sym} 540 380 0 1 {name=l30 lab=avdd}
 T {n2 about 0.3 v under avdd} 560 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 570 0 0 {name=MNC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 570 0 0 {name=MNC l=6u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 540 0 1 {name=l31 lab=vbnc}
 C {lab_pin.sym} 500 570 0 0 {name=l32 lab=vbnc}
 C {lab_pin.sym} 540 600 0 1 {name=l33 lab=avss}
 C {lab_pin.sym} 540 570 0 1 {name=l34 lab=avss}
-T {n3 near 0.2 v} 560 610 0 0 0.2 0.2 {}
+T {n2 near 0.25 v} 560 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 760 0 0 {name=CN model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 730 0 1 {name=l35 lab=vbn}
 C {lab_pin.sym} 520 790 0 1 {name=l36 lab=avss}
