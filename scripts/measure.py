@@ -11,6 +11,7 @@ from scipy.integrate import trapezoid
 
 
 WRONG_SIGN_NS = 1000.0
+NOT_SETTLED_NS = 1000.0
 NOT_SETTLED_US = 1000.0
 
 
@@ -124,52 +125,87 @@ def pin_swing(wave, edges, pins=("v(iinp)", "v(iinn)")):
     return worst
 
 
-def settle_time(wave, gate, control, tolerance=1e-3):
-    """Time from the sampling switch closing until gate stays within tolerance of its step."""
-    time = wave["time"]
-    if gate not in wave or control not in wave:
-        raise MeasureError(f"vectors {gate} and {control} needed")
-    switch = wave[control]
-    half = (switch.max() + switch.min()) / 2
-    if switch.max() - switch.min() < 0.5:
+def sampling_window(time, switch):
+    """Closing of the last sampling window and the last instant before its opening edge.
+
+    The end is None when the switch is still closed at the end of the record.
+    """
+    swing = float(switch.max() - switch.min())
+    if swing < 0.5:
         raise MeasureError("the sampling control never switches")
+    half = (switch.max() + switch.min()) / 2
     closing = crossings(time, switch, half, rising=True)
     if len(closing) == 0:
         raise MeasureError("the sampling switch never closes")
+    start = float(closing[-1])
     falling = crossings(time, switch, half, rising=False)
-    falling = falling[falling > closing[-1]]
+    falling = falling[falling > start]
     if len(falling) == 0:
-        raise MeasureError("the sampling switch never opens after closing")
-    start = closing[-1]
+        return start, None
 
     # the held value is taken where the control first leaves its plateau on the way to
     # opening, because the edge itself kicks the gate through the switch overlap
     inside = (time > start) & (time < falling[0])
+    if not inside.any():
+        raise MeasureError("the sampling window holds no time point")
     plateau = float(np.median(switch[inside]))
-    swing = switch.max() - switch.min()
     departed = np.nonzero(inside & (np.abs(switch - plateau) > 0.005 * swing))[0]
     departed = departed[time[departed] > (start + falling[0]) / 2]
     stop = float(time[departed[0] - 1]) if len(departed) else float(falling[0])
-    initial = value_at(time, wave[gate], start)
-    final = value_at(time, wave[gate], stop)
+    return start, stop
+
+
+def settle_time(normal, stretched, held, control, tolerance=1e-3, stretch=3.0):
+    """Time from the sampling switch closing until the held quantity stays in its band.
+
+    normal is the run with the normal sampling window, stretched the same case with that
+    window at least stretch times as long; the final value is the stretched run's held
+    quantity at the end of its window, and the band is tolerance times the step from the
+    value at closing. Returns that time, None if the held quantity is outside the band
+    when the normal window ends, and the error left at that end as a fraction of the step.
+    """
+    for wave in (normal, stretched):
+        if held not in wave or control not in wave:
+            raise MeasureError(f"vectors {held} and {control} needed")
+    time = normal["time"]
+    start, stop = sampling_window(time, normal[control])
+    if stop is None:
+        raise MeasureError("the sampling switch never opens in the normal run")
+    long_start, long_stop = sampling_window(stretched["time"], stretched[control])
+    if long_stop is None:
+        long_stop = float(stretched["time"][-1])
+    if abs(long_start - start) > 1e-9:
+        raise MeasureError("the two runs close the sampling switch at different times")
+    if long_stop - long_start < stretch * (stop - start):
+        raise MeasureError(f"the long window is less than {stretch:g} times the normal one")
+
+    initial = value_at(time, normal[held], start)
+    final = value_at(stretched["time"], stretched[held], long_stop)
     step = final - initial
     if abs(step) < 1e-6:
-        raise MeasureError("the gate does not move")
+        raise MeasureError("the held quantity does not move")
     band = tolerance * abs(step)
+    if abs(value_at(stretched["time"], stretched[held], start) - initial) > band:
+        raise MeasureError("the two runs differ before the window")
+
     window = (time >= start) & (time <= stop)
     t_window = time[window]
-    error = np.abs(wave[gate][window] - final)
+    error = np.abs(normal[held][window] - final)
+    if len(error) < 2:
+        raise MeasureError("the sampling window holds fewer than two time points")
+    residual = float(error[-1] / abs(step))
+    if error[-1] > band:
+        return None, residual
     outside = np.nonzero(error > band)[0]
     if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    if last + 1 >= len(t_window):
-        return float(stop - start)
+        return 0.0, residual
+
     # interpolate the last entry into the band
+    last = outside[-1]
     t0, t1 = t_window[last], t_window[last + 1]
     e0, e1 = error[last], error[last + 1]
-    entry = t0 + (e0 - band) * (t1 - t0) / (e0 - e1) if e0 != e1 else t1
-    return float(entry - start)
+    entry = t0 + (e0 - band) * (t1 - t0) / (e0 - e1)
+    return float(entry - start), residual
 
 
 def resolve_time(wave, expect_high, output="v(out)", reset="v(k)", phase="v(phi2)"):
@@ -218,6 +254,8 @@ def inband_noise(sampled_variance, continuous_density, bandwidth, sample_rate):
     if density.ndim != 2 or density.shape[1] != 2:
         raise MeasureError("continuous density needs frequency and A/sqrt(Hz) columns")
     frequency, amplitude = density[:, 0], density[:, 1]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("continuous-noise frequencies do not increase")
     band = (frequency >= 0) & (frequency <= bandwidth)
     if np.count_nonzero(band) < 2:
         raise MeasureError("fewer than two continuous-noise points in band")
@@ -338,15 +376,27 @@ def command_mean_error(args):
 
 
 def command_settle(args):
-    worst = None
+    normal, stretched = {}, {}
     for path in resolve_paths(args.files):
-        wave = read_wrdata(path)
+        case = os.path.splitext(os.path.basename(path))[0].removeprefix("sh_step_")
+        if case.endswith("_long"):
+            stretched[case.removesuffix("_long")] = path
+        else:
+            normal[case] = path
+    unpaired = sorted(set(normal) ^ set(stretched))
+    if unpaired:
+        raise MeasureError(f"cases without both runs: {', '.join(unpaired)}")
+    worst = None
+    for case in sorted(normal):
+        wave = read_wrdata(normal[case])
+        long_wave = read_wrdata(stretched[case])
         names = [name for name in wave if name != "time"]
-        if len(names) != 2:
-            raise MeasureError(f"{path}: expected the gate and the sampling control")
-        value = settle_time(wave, names[0], names[1]) * 1e9
-        case = os.path.splitext(os.path.basename(path))[0]
-        print(f"settle_ns_{case.removeprefix('sh_step_')} = {value:.4f}")
+        if len(names) != 2 or [name for name in long_wave if name != "time"] != names:
+            raise MeasureError(f"{case}: expected the held quantity and the sampling control in both runs")
+        seconds, residual = settle_time(wave, long_wave, names[0], names[1])
+        value = NOT_SETTLED_NS if seconds is None else seconds * 1e9
+        print(f"settle_ns_{case} = {value:.4f}")
+        print(f"residual_pct_{case} = {100 * residual:.4f}")
         worst = value if worst is None else max(worst, value)
     print(f"settle_ns = {worst:.4f}")
 
