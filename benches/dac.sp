@@ -1,26 +1,41 @@
 dac1 full scale and compliance against 2 iref
+.include spice/sample_hold.spice
+.include spice/steer.spice
+.include benches/fixture.sp
+
+* phi1 at the operating point, reset released: dac1 feeds the X nodes of a sampling S/H-A1
+.param phase_start=-20n reset_release=-1n
+.csparam dvdd_level={dvdd}
 
 * supplies, split so that dac and bias currents print apart
 vbias avdd_bias 0 {vdd}
 vdac avdd_dac 0 {vdd}
-vdvdd dvdd_level 0 {dvdd}
-vd d 0 {dvdd}
-edb db 0 dvdd_level d 1
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
-* iref from the host, with its source impedance
-iref 0 iref 14u
-rref iref 0 10meg
-cref iref 0 1p
-
+* bias, clocks and the dump
 xbias avdd_bias 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
+xdump avdd 0 vx ibdump dump dump
+vsink1b ib1b avdd 0
+vsink2a ib2a avdd 0
+vsink2b ib2b avdd 0
+vsinkcmp ibcmp avdd 0
 
-* sample-and-hold, comparator and dump bias pins at a pmos diode level
-vib1a ib1a 0 {vdd - 0.5}
-vib1b ib1b 0 {vdd - 0.5}
-vib2a ib2a 0 {vdd - 0.5}
-vib2b ib2b 0 {vdd - 0.5}
-vibcmp ibcmp 0 {vdd - 0.5}
-vibdump ibdump 0 {vdd - 0.5}
+* S/H-A1 sampling, with the x-node mim and wires
+xa avdd 0 xp xn s1 s1b ra rab ib1a vx vcrf dump dump dump dump sample_hold
+xcxp xp 0 cap_cmim w=23u l=23u m=1
+xcxn xn 0 cap_cmim w=23u l=23u m=1
+cwxp xp 0 50f
+cwxn xn 0 50f
+
+* register state and the dac drivers
+vq q 0 {dvdd}
+vqn qn 0 0
+xmdp d qn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmdpp d qn dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmdn db q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmdnp db q dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * dac1
 xu1 avdd_dac 0 outp outn d db vbn vbcn vbp vbcp dac_unit
@@ -28,12 +43,15 @@ xu2 avdd_dac 0 outp outn d db vbn vbcn vbp vbcp dac_unit
 xu3 avdd_dac 0 outp outn d db vbn vbcn vbp vbcp dac_unit
 xu4 avdd_dac 0 outp outn d db vbn vbcn vbp vbcp dac_unit
 
-* outputs held at vx minus the swept offset; vip and vin read the currents into them
+* outputs through meters and the swept offset to the steering switches, so that they sit
+* at the X nodes' own level plus the offset; vip and vin read the currents
+vip outp mp 0
+vin outn mn 0
 voffset offset 0 0
-ep hp 0 vx offset 1
-en hn 0 vx offset 1
-vip outp hp 0
-vin outn hn 0
+eoffp mp sp offset 0 1
+eoffn mn sn offset 0 1
+xd1p xp dump sp c1 c1b 0 steer
+xd1n xn dump sn c1 c1b 0 steer
 
 .control
 set num_threads=1
@@ -46,9 +64,11 @@ let idd_dac = -i(vdac)[1]
 let idd_bias = -i(vbias)[1]
 let vx_level = v(vx)[1]
 let vcrf_level = v(vcrf)[1]
+let xp_level = v(xp)[1]
 
 * d = 0
-alter vd dc = 0
+alter vq dc = 0
+alter vqn dc = $&dvdd_level
 dc voffset -0.05 0.05 0.05
 let id0 = (i(vip) - i(vin)) / 2
 
@@ -74,7 +94,9 @@ echo "idd_dac_ua = $&idd_dac_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
 let vx_v = dc1.vx_level
 let vcrf_v = dc1.vcrf_level
+let xp_v = dc1.xp_level
 echo "vx_v = $&vx_v"
 echo "vcrf_v = $&vcrf_v"
+echo "xp_v = $&xp_v"
 .endc
 .end

@@ -1,81 +1,94 @@
 fmc_loop: feedback memory cell loop gain and input resistance while sampling
+.include spice/sample_hold.spice
+.include spice/steer.spice
+.include benches/fixture.sp
 
-.param cpin=2p cmimx=0.8p ibias=14u im=0
+* phi1 at the operating point, reset released
+.param phase_start=-20n reset_release=-1n
+.param stage=1
 
-Vavdd avdd 0 {vdd}
-Vh h 0 {dvdd}
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
-* vx and vcrf stand in for the bias block
-Vvx vx 0 0.45
-Vcrf vcrf 0 0.3
-Iib ib 0 {ibias}
-Rib ib 0 10meg
-Cib ib 0 1p
+* bias, clocks and the dump
+xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
+xdump avdd 0 vx ibdump dump dump
 
-Xbias avdd 0 ib vgj vbn vcas xbias
-XC1 avdd ib cap_cmim w=25.8u l=25.8u m=1
-XC2 vgj 0 cap_cmim w=14.1u l=14.1u m=1
+* the sampling S/H as in spice/sample_hold.spice, with its p cell's loop broken at the
+* amplifier input, which draws no current; S/H-B shares X and is held at its zero-signal level
+.if (stage == 1)
+vbiasa iba ib1a 0
+vbiasb ibb ib1b 0
+vsink2a ib2a avdd 0
+vsink2b ib2b avdd 0
+vsinkcmp ibcmp avdd 0
+xcxp xp 0 cap_cmim w=23u l=23u m=1
+xcxn xn 0 cap_cmim w=23u l=23u m=1
+xcopy avdd 0 gp gn dump dump vcas iba vgj dump dump cmff
+.else
+vbiasa iba ib2a 0
+vbiasb ibb ib2b 0
+vsink1a ib1a avdd 0
+vsink1b ib1b avdd 0
+xcopy avdd 0 gp gn cpp cpn vcas iba vgj dump dump cmff
+xcmp avdd 0 dvdd 0 cpn cpp k kb ibcmp vx decision comparator
+cdecision decision 0 5f
+.endif
+xcellbias avdd 0 iba vgj vbn_a vcas xbias
+xdut avdd 0 xp xs gp s1 s1b ra rab iba vx vcrf vgj vbn_a vcas fmc
+vinj xs xp dc 0 ac 1
+xpair avdd 0 xn xn gn s1 s1b ra rab iba vx vcrf vgj vbn_a vcas fmc
+xc1 avdd iba cap_cmim w=25.8u l=25.8u m=1
+xc2 vgj 0 cap_cmim w=14.1u l=14.1u m=1
+xshb avdd 0 xp xn s2 s2b s1 s1b ibb vx vcrf dump dump cmp cmn sample_hold
+xcmfp xp dump cmp c1 c1b 0 steer
+xcmfn xn dump cmn c1 c1b 0 steer
 
-* the loop is broken at the amplifier input, which draws no current
-Xdut avdd 0 x xs g h 0 0 h ib vx vcrf vgj vbn vcas fmc
-Vinj xs x dc 0 ac 1
-
-* the other cell on the node, held at the zero-signal level
-Xother avdd 0 x x go 0 h h 0 ib vx vcrf vgj vbn vcas fmc
-Xcopy avdd 0 g go cpp cpn vcas ib vgj cpp cpn cmff
-Vcpp cpp 0 0.45
-Vcpn cpn 0 0.45
-
-* input pins (2 pF) or the next copy and dac (0.1 pF); integrator 1 adds a 0.8 pF mim on x
-Cpin x 0 {cpin}
-Rpin x 0 10meg
-Cmimx x 0 {cmimx}
-Iin 0 x {im}
+* the pins (2 pF) or, with 0.1 pF, the copy and dac that feed a cell sampling without them
+xpinp xp dump iinp c1 c1b 0 steer
+xpinn xn dump iinn c1 c1b 0 steer
+cdacp xp 0 50f
+cdacn xn 0 50f
+cwxp xp 0 50f
+cwxn xn 0 50f
 
 .control
 set num_threads=1
 set cases = ( int1a_lo int1a_mid int1a_hi int1b_lo int1b_mid int1b_hi int2_lo int2_mid int2_hi )
-compose cpins values 2e-12 2e-12 2e-12 1e-13 1e-13 1e-13 1e-13 1e-13 1e-13
-compose mims values 8e-13 8e-13 8e-13 8e-13 8e-13 8e-13 0 0 0
-compose ibs values 14e-6 14e-6 14e-6 14e-6 14e-6 14e-6 3.5e-6 3.5e-6 3.5e-6
-let ims = vector(9)*0
-let ims[0] = -90e-6
-let ims[2] = 90e-6
-let ims[3] = -90e-6
-let ims[5] = 90e-6
-let ims[6] = -22e-6
-let ims[8] = 22e-6
-set idx = 0
+set stages = ( 1 1 1 1 1 1 2 2 2 )
+set caps = ( 2p 2p 2p 0.1p 0.1p 0.1p 0.1p 0.1p 0.1p )
+set currents = ( -90u 0 90u -90u 0 90u -22u 0 22u )
+set raised = ( -89u 1u 91u -89u 1u 91u -21u 1u 23u )
 set pm_worst = 180
 set rin_worst = 0
+set idx = 1
 foreach name $cases
-  let v_cpin = cpins[$idx]
-  let v_mim = mims[$idx]
-  let v_ib = ibs[$idx]
-  let v_im = ims[$idx]
-  let v_im2 = v_im + 1e-6
-  alterparam cpin = $&v_cpin
-  alterparam cmimx = $&v_mim
-  alterparam ibias = $&v_ib
+  alterparam stage = $stages[$idx]
+  alterparam pin_cap = $caps[$idx]
 
   * input resistance from two operating points 1 uA apart
-  alterparam im = $&v_im2
+  alterparam pin_start = $raised[$idx]
   reset
   op
-  let vx_up = v(x)
+  let vx_up = v(xp)
   set vx_up = "$&vx_up"
-  alterparam im = $&v_im
+  alterparam pin_start = $currents[$idx]
   reset
   op
-  let rin = abs($vx_up - v(x))/1e-6
+  let rin = abs($vx_up - v(xp))/1e-6
   set rin = "$&rin"
 
   ac dec 40 1e4 1e10
-  let t = -v(x)/v(xs)
+  let t = -v(xp)/v(xs)
   let tdb = db(t)
   let tph = 180 + 180/pi*cph(t)
   meas ac fc when tdb=0 fall=1
-  meas ac pm find tph at=fc
+  meas ac pm_unwrapped find tph at=fc
+
+  * other cells' amplifiers carry X onto the shared vx, which turns the phase of the
+  * return ratio through more than 180 deg below the crossover, so the margin is wrapped
+  let pm = pm_unwrapped - 360*floor((pm_unwrapped + 180)/360)
   let fc_mhz = fc/1e6
   echo "pm_$name = $&pm"
   echo "fc_mhz_$name = $&fc_mhz"

@@ -1,94 +1,91 @@
-sh_transfer: clocked transmission of the sample-and-hold into a sampling load, integrator-1 bias
-
+sh_transfer: clocked transmission of an integrator-1 S/H-A into its S/H-B, over integrator 1's range
 .include spice/sample_hold.spice
+.include spice/steer.spice
+.include benches/fixture.sp
 
-.param period=97.66n
+* the pins set the state in the first phi1 and are zero in the second, where the cell
+* samples its own state back from S/H-B and holds it into S/H-B again
+.param reset_release=0.5n pin_step_at={phase_start+60n} pin_end=0
+.csparam first_end={phase_start+period}
+.csparam sample_end={phase_start+period+46n}
+.csparam hold_end={phase_start+period+94.5n}
+.csparam stop_time={phase_start+period+95.5n}
 
-.subckt clockbuf in out outb dvdd
-XP1 outb in dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XN1 outb in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XP2 out outb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XN2 out outb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-.ends
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vsupply avdd avdd_dut 0
 
-.subckt pinswitch a b on onb avdd
-XN a on b 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XP a onb b avdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-.ends
+* bias, clocks and the dump
+xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
+xdump avdd 0 vx ibdump dump dump
+vsink2a ib2a avdd 0
+vsink2b ib2b avdd 0
+vsinkcmp ibcmp avdd 0
 
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vsupply avdd avdd_dut 0
+* integrator 1 as in the modulator, with meters in the X ports of S/H-A
+xa avdd_dut 0 xpa xna s1 s1b ra rab ib1a vx vcrf dump dump dump dump sample_hold
+vmp xp xpa 0
+vmn xn xna 0
+xb avdd 0 xp xn s2 s2b 0 dvdd ib1b vx vcrf dump dump cmp cmn sample_hold
+xcmp xp dump cmp c1 c1b 0 steer
+xcmn xn dump cmn c1 c1b 0 steer
+xcxp xp 0 cap_cmim w=23u l=23u m=1
+xcxn xn 0 cap_cmim w=23u l=23u m=1
 
-* vx and vcrf stand in for the bias block
-Vvx vx 0 0.45
-Vcrf vcrf 0 0.3
-
-* ib from the host-side current source model, one for each cell
-Iibd ibd 0 14u
-Ribd ibd 0 10meg
-Cibd ibd 0 1p
-Iibl ibl 0 14u
-Ribl ibl 0 10meg
-Cibl ibl 0 1p
-
-* phases; s1 and s2 open 0.3 ns before their phase ends, and lead their complements by one
-* inverter so that the dummy and the bottom-plate switch act only after the sampling switch opens
-Vq1 q1 0 PULSE({dvdd} 0 45.9n 0.2n 0.2n 51.46n {period})
-Vqs1 qs1 0 PULSE(0 {dvdd} 45.6n 0.2n 0.2n 51.76n {period})
-Vqs2 qs2 0 PULSE({dvdd} 0 48.73n 0.2n 0.2n 45.5n {period})
-Xck1 q1 phi1 phi1b dvdd clockbuf
-Xcks1 qs1 s1b s1 dvdd clockbuf
-Xcks2 qs2 s2b s2 dvdd clockbuf
-
-* input pins: on x in phi1, on the termination otherwise
-Iinp 0 inp PWL(0 -20u 261.98n -20u 262.98n -15u 457.30n -15u 458.30n -10u 652.62n -10u 653.62n -5u 847.94n -5u 848.94n 0u 1043.26n 0u 1044.26n 5u 1238.58n 5u 1239.58n 10u 1433.90n 10u 1434.90n 15u 1629.22n 15u 1630.22n 20u)
-Iinn 0 inn PWL(0 20u 261.98n 20u 262.98n 15u 457.30n 15u 458.30n 10u 652.62n 10u 653.62n 5u 847.94n 5u 848.94n -0u 1043.26n -0u 1044.26n -5u 1238.58n -5u 1239.58n -10u 1433.90n -10u 1434.90n -15u 1629.22n -15u 1630.22n -20u)
-Rinp inp 0 10meg
-Cinp inp 0 2p
-Rinn inn 0 10meg
-Cinn inn 0 2p
-Xswp inp xpd phi1 phi1b avdd pinswitch
-Xswn inn xnd phi1 phi1b avdd pinswitch
-Xtrp inp vx phi1b phi1 avdd pinswitch
-Xtrn inn vx phi1b phi1 avdd pinswitch
-
-* dac1 estimate and the 0.8 pF x-node mim that integrator 1 carries
-Cdacp xpd 0 50f
-Cdacn xnd 0 50f
-XCxp xpd 0 cap_cmim w=23.1u l=23.1u m=1
-XCxn xnd 0 cap_cmim w=23.1u l=23.1u m=1
-
-* the cell under test samples in phi1; the load samples in phi2 and is reset in phi1
-Xdut avdd_dut 0 xpd xnd s1 s1b 0 dvdd ibd vx vcrf cpd cnd vx vx sample_hold
-Vmp xpd xpl 0
-Vmn xnd xnl 0
-Xload avdd 0 xpl xnl s2 s2b phi1 phi1b ibl vx vcrf cpl cnl vx vx sample_hold
-Vcpd cpd 0 0.45
-Vcnd cnd 0 0.45
-Vcpl cpl 0 0.45
-Vcnl cnl 0 0.45
+* pins in phi1, dac estimate and wires
+xpinp xp dump iinp c1 c1b 0 steer
+xpinn xn dump iinn c1 c1b 0 steer
+cdacp xp 0 50f
+cdacn xn 0 50f
+cwxp xp 0 50f
+cwxn xn 0 50f
 
 .control
 set num_threads=1
-save i(vmp) i(vmn) i(vsupply)
-tran 0.05n 1855.5n 0 0.2n
-let iout = (i(vmp) - i(vmn))/2
-set worst = 0
-set idx = 0
-foreach level -20e-6 -15e-6 -10e-6 -5e-6 0 5e-6 10e-6 15e-6 20e-6
-  let tk = (2*$idx + 2)*97.66e-9 + 94.4e-9
-  meas tran iout_k find iout at=$&tk
-  let err = abs(iout_k + $level)
-  let high = (err + $worst + abs(err - $worst))/2
-  set worst = "$&high"
+
+* nine states within the input range, zero first, then the rest of integrator 1's range
+set levels = ( 0 -20u -15u -10u -5u 5u 10u 15u 20u -90u -67.5u -45u -22.5u 22.5u 45u 67.5u 90u )
+set small = ( 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 )
+set worst_small = 0
+set worst_all = 0
+set idx = 1
+foreach level $levels
+  alterparam pin_start = $level
+  reset
+  save i(vmp) i(vmn) i(vsupply)
+  tran 0.1n $&stop_time 0 0.5n
+
+  * current into S/H-A as it samples, and out of it into S/H-B as S/H-B samples
+  meas tran p_in find i(vmp) at=$&sample_end
+  meas tran n_in find i(vmn) at=$&sample_end
+  meas tran p_out find i(vmp) at=$&hold_end
+  meas tran n_out find i(vmn) at=$&hold_end
+  let i_in = (p_in - n_in)/2
+  let i_out = -(p_out - n_out)/2
+  let err = abs(i_out + i_in)
+  let in_ua = i_in*1e6
+  let err_na = err*1e9
+  echo "# pins $level: i_in $&in_ua uA, abs(i_out + i_in) $&err_na nA"
+
+  let high = (err + $worst_all + abs(err - $worst_all))/2
+  set worst_all = "$&high"
+  let counted = err*$small[$idx]
+  let high = (counted + $worst_small + abs(counted - $worst_small))/2
+  set worst_small = "$&high"
+  if $idx = 1
+    meas tran idd avg i(vsupply) from=0 to=$&first_end
+    let supply_ua = idd*1e6
+    set supply_ua = "$&supply_ua"
+  end
   let next = $idx + 1
   set idx = "$&next"
 end
-let error_pct = $worst/20e-6*100
+
+let error_pct = $worst_small/20e-6*100
+let error_pct_int1 = $worst_all/90e-6*100
 echo "error_pct = $&error_pct"
-meas tran idd avg i(vsupply) from=1660.22n to=1757.88n
-let supply_ua = idd*1e6
-echo "dut_supply_ua = $&supply_ua"
+echo "error_pct_int1 = $&error_pct_int1"
+echo "dut_supply_ua = $supply_ua"
 .endc
 .end
