@@ -15,8 +15,8 @@ xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bia
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 
-* the sampling S/H as in spice/sample_hold.spice, with its p cell's loop broken at the
-* amplifier input, which draws no current; S/H-B shares X and is held at its zero-signal level
+* the sampling S/H written out from its cells, with its p cell's loop broken at the amplifier
+* input, which draws no current; S/H-B shares X and is held at its zero-signal level
 .if (stage == 1)
 vbiasa iba ib1a 0
 vbiasb ibb ib1b 0
