@@ -36,8 +36,8 @@ vbiasa iba ib2a 0
 vbiasb ibb ib2b 0
 vsink1a ib1a avdd 0
 vsink1b ib1b avdd 0
-xcxp xp 0 cap_cmim w=10u l=10u m=1
-xcxn xn 0 cap_cmim w=10u l=10u m=1
+xcxp xp 0 cap_cmim w=7u l=7u m=1
+xcxn xn 0 cap_cmim w=7u l=7u m=1
 xcellbias avdd 0 iba vbn_a vbpc_a vbnc_a xbias
 xdut avdd 0 xp xs gp s1 s1b ra rab iba vx vz vbn_a vbpc_a vbnc_a fmc2
 xpair avdd 0 xn xn gn s1 s1b ra rab iba vx vz vbn_a vbpc_a vbnc_a fmc2

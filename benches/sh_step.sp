@@ -34,8 +34,8 @@ vsinkcmp ibcmp avdd 0
 .else
 xint avdd 0 dvdd 0 xp xn s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vz
 + cap can dump dump integrator2
-xcxp xp 0 cap_cmim w=10u l=10u m=1
-xcxn xn 0 cap_cmim w=10u l=10u m=1
+xcxp xp 0 cap_cmim w=7u l=7u m=1
+xcxn xn 0 cap_cmim w=7u l=7u m=1
 vsink1a ib1a avdd 0
 vsink1b ib1b avdd 0
 xcmp avdd 0 dvdd 0 can cap k kb ibcmp vx decision comparator

@@ -28,8 +28,8 @@ xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2
 + ca2p ca2n dump dump integrator2
 
 * integrator 2's X nodes: a small mim sets the loop crossover of its cells
-xcx2p x2p avss cap_cmim w=10u l=10u m=1
-xcx2n x2n avss cap_cmim w=10u l=10u m=1
+xcx2p x2p avss cap_cmim w=7u l=7u m=1
+xcx2n x2n avss cap_cmim w=7u l=7u m=1
 
 * summing nodes in phi1, dump otherwise
 xpinp x1p dump iinp c1 c1b avss steer
