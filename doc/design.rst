@@ -5,8 +5,9 @@ sidsm is a second-order switched-current delta-sigma modulator. Two delaying SI 
 made of two current-mode sample-and-holds on one pair of X nodes, realise a1 = a2 = 0.5 and
 b1 = b2 = 1 with integrator 2 scaled by 0.25. Full scale is the dac1 current of 28 uA, mirrored
 from the 14 uA that the host feeds into pin iref. This document describes the blocks as built and
-gives the reason for each choice. Figures are from the schematic at the corner named, from scratch
-decks that bias one cell from replicas of the bias block, unless a bench is named.
+gives the reason for each choice. Figures come from the schematic. Those that name a bench are from
+`signoff sim` runs; the others are from scratch decks that bias one cell from the bias block, with
+its loop broken at the amplifier input.
 
 Feedback memory cell
 --------------------
@@ -14,143 +15,153 @@ Feedback memory cell
 The cell (``fmc``) is a second-generation current memory with a local amplifier. In the sampling
 phase the amplifier holds X at vx and drives the gate of the memory NMOS MM through a transmission
 gate, so the whole sample flows into MM. In the hold phase the gate is held on the memory capacitor
-CM and the drain current of MM, through the cascode MCS, is the output. MM's threshold cancels
-because the same device samples and delivers.
+CM and the drain current of MM is the output. MM's threshold cancels because the same device
+samples and delivers.
 
 ================ =========================================== ===========================
 device           role                                        integrator 1 (``fmc``)
 ================ =========================================== ===========================
 MJ, RJ           J source, 11 units of ib, degenerated       154 uA, 0.15 V on RJ
-MM               memory                                      6/0.5 um, gm/ID 6.7 at J
-MCS              memory cascode, gate vcas                   24/0.3 um
+MM               memory, drain on X                          6/0.5 um, gm/ID 6.7 at J
 CM               memory capacitor                            40 x 40 um MIM, 2.4 pF
-MRZ              loop zero, triode NMOS at vz                about 3 kohm
+MRZ              loop zero, triode NMOS with its gate at vz  about 3 kohm
 MZ               shorts MRZ in hold                          2/0.13 um
-MI, MR           input pair, X against vx                    6/0.3 um, 14 uA each
-ML, M2           mirror into the gain stage, 1:6             1/0.13 um per finger
+MI, MR           PMOS input pair, X against vx               8/0.3 um, 14 uA each
+MT, RT           pair tail, two units of ib                  28 uA
+ML, M2           NMOS mirror into the gain stage, 1:6        0.5/0.13 um per finger
+M2C              gain-stage cascode, gate vbnc               3/0.25 um
 MRF, MFN, MFP    Rf, a triode PMOS in series with a TG       0.3/8 um, 0.5/0.13 um
-MLR, M4, M5, M3  reference-side mirrors, the load of M2      1:1:6
-M2C, M3C         output cascodes                             gates vbpc, vbnc
+MLR, M4, M5, M3  reference-side mirrors, the load of M2      1:1 NMOS, 1:6 PMOS
+M3C              load cascode, gate vbpc                     6/0.25 um
 MSN, MSP         sampling transmission gate                  2 and 4 um
 MDN, MDP         half-size dummies                           1 and 2 um
-MRN, MRP         reset to vgj                                2 and 4 um
+MRN, MRP         reset to vz                                 2 and 4 um
 ================ =========================================== ===========================
 
-The amplifier is an NMOS pair whose MI side drives the diode ML. M2 mirrors it six times into
-the output node V1, and Rf sits between V1 and the gate of M2 as in "4th-Order Switched-Current
-Multistage-Noise-Shaping Delta-Sigma Modulator With a Simplified Digital Noise-Cancellation
-Circuit" (IEEE Access, 2020), Section II.B, equations 19 and 20. The input device MI senses X at
-its gate, so no sample current flows in Rf or in the amplifier. The MR side drives M3 through two
-1:1 mirrors, so the output current is six times the pair's differential current. The pair sets X
-to vx within its offset, which keeps the pins, the dump node and both cells of an integrator at
-one level.
+The MI side of the pair drives the diode ML, and M2 mirrors it six times into the output node V1.
+Rf sits between V1 and the gate of M2 as in "4th-Order Switched-Current Multistage-Noise-Shaping
+Delta-Sigma Modulator With a Simplified Digital Noise-Cancellation Circuit" (IEEE Access, 2020),
+Section II.B, equations 19 and 20. The input device MI senses X at its gate, so no sample current
+flows in Rf or in the amplifier. The MR side drives M3 through two mirrors, so the output current
+is six times the pair's differential current. X sits at vx within the pair's offset, which keeps
+the pins, the dump node and both cells of an integrator at one level.
 
-The integrator-2 cell (``fmc2``) is the same circuit with MM at 1.5/0.5 um and MCS at 6/0.3 um, so
-that at J2 = 38.5 uA its memory runs at the density and overdrive of the integrator-1 cell at J.
-Its Rf is four times longer because its amplifier runs at a quarter of the current.
+The integrator-2 cell (``fmc2``) is the same circuit with MM at 1.5/0.5 um, so that at
+J2 = 38.5 uA its memory runs at the density and overdrive of the integrator-1 memory at J, and with
+an Rf four times longer. Its amplifier runs at a quarter of the current.
 
-Headroom
-~~~~~~~~
+Levels
+~~~~~~
 
-Node voltages while sampling, in volts, with the cell at the two ends of its current range.
-Integrator 1 runs at J - 89 and J + 89 uA, integrator 2 at J2 - 22 and J2 + 22 uA. X is held at vx
-(0.61 to 0.63 V), and vcas comes from the bias block.
+vx is 0.38 of avdd (0.43 V at ss_cold, 0.46 V at tt, 0.50 V at ff_hot). The X level is a compromise
+of three stacks. The steering switches that move the pins and dacs between X and the dump are
+NMOS, and at ss_cold a 4 um switch conducts 0.93 mS at 0.42 V but 19 uS at 0.61 V. The PMOS pair's
+tail needs about 0.15 V above the pair's source. MM needs its saturation voltage at J + 89 uA,
+about 0.3 V at ff_hot. The memory cascode of the first version did not fit under this X and was
+removed; MM's drain conductance, about 25 uS at 0.5 um, is what the pair offset then acts on.
+
+Node voltages while sampling, in volts, with the cell at both ends of its current range
+(integrator 1 at J - 89 and J + 89 uA, integrator 2 at J2 - 22 and J2 + 22 uA).
 
 ========== ========== ======= ======= ======= ======= ======= ======= =======
-cell       corner     current X       MM dr.  gate    G2      n2      n3
+cell       corner     current X       vx      gate    G2      n2      nt
 ========== ========== ======= ======= ======= ======= ======= ======= =======
-fmc        ss_cold    J - 89  0.613   0.495   0.472   0.470   0.877   0.127
-fmc        ss_cold    J + 89  0.615   0.410   0.666   0.469   0.886   0.135
-fmc        ff_hot     J - 89  0.603   0.414   0.398   0.811   0.980   0.230
-fmc        ff_hot     J + 89  0.607   0.327   0.623   0.808   0.990   0.260
-fmc2       ss_cold    J2 - 22 0.614   0.417   0.649   0.563   0.985   0.046
-fmc2       ss_cold    J2 + 22 0.616   0.370   0.771   0.561   0.989   0.050
-fmc2       ff_hot     J2 - 22 0.606   0.346   0.565   0.923   1.123   0.109
-fmc2       ff_hot     J2 + 22 0.609   0.289   0.761   0.922   1.128   0.117
+fmc        ss_cold    J - 89  0.438   0.434   0.464   0.677   0.249   0.978
+fmc        ss_cold    J + 89  0.440   0.434   0.660   0.676   0.259   0.978
+fmc        ff_hot     J - 89  0.483   0.502   0.386   0.565   0.311   0.943
+fmc        ff_hot     J + 89  0.492   0.502   0.601   0.560   0.419   0.947
+fmc2       ss_cold    J2 - 22 0.436   0.434   0.533   0.622   0.117   0.945
+fmc2       ss_cold    J2 + 22 0.437   0.434   0.697   0.622   0.123   0.946
+fmc2       ff_hot     J2 - 22 0.478   0.502   0.417   0.454   0.222   0.869
+fmc2       ff_hot     J2 + 22 0.480   0.502   0.621   0.453   0.234   0.870
 ========== ========== ======= ======= ======= ======= ======= ======= =======
 
-The memory drain (MM dr.) stays at least 0.1 V above MM's saturation voltage and 0.1 V below X.
-The gate reaches 0.77 V in fmc2 at ss_cold, so every switch on it is a transmission gate. At
-ss_cold the reference-side node n3 of fmc2 falls to 0.05 V, because the tail and M3 run at a
-quarter of the integrator-1 current with the same vbnc; M3 is then in triode and the output
-resistance of fmc2 at ss_cold comes from M3C alone.
+The gate reaches 0.70 V in fmc2 at ss_cold, so every switch on it is a transmission gate. At
+ff_hot X sits 10 to 24 mV below vx: the mirrors of the two pair sides run at different drain
+voltages, and the pair makes up the difference. At J - 89 uA and ff_hot V1 (the gate, 0.39 V)
+leaves M2C about 0.08 V, which lowers the amplifier's gain there.
 
 Loop
 ~~~~
 
-The loop runs from X through the amplifier to the gate and back through MM and MCS to X. X is an
-integrating node: at integrator 1 it carries the 2 pF of an input pin in phi1, and in phi2 a 2 pF
-MIM is switched onto it in place of the pin, so S/H-A1 and S/H-B1 close their loops on the same
-capacitance (about 2.4 pF with the cells' own drains). Integrator 2 carries no pins, and its cells
-close on about 0.3 pF, a 0.15 pF MIM included, which matches their quarter transconductances.
+The loop runs from X through the amplifier to the gate and back through MM to X. X is an
+integrating node. Each integrator-1 X node carries a 2 pF MIM of its own, because the pins reach X
+through steering switches of a few kilohm at ss_cold and cannot be counted on above 50 MHz.
+Integrator 2 carries no pins, and its cells close on about 0.25 pF, a 0.07 pF MIM included, which
+matches their quarter transconductance.
 
-The amplifier drives the gate through CM in series with MRZ. Its transconductance Gm is six
-times that of the pair, about 1.2 mS, into an output resistance of a few hundred kilohm. At low
-frequency the gate follows Gm/(s CM) and the loop has two integrating nodes, X and the gate; MRZ
-puts a zero at 1/(2 pi RZ CM), near 22 MHz, above which the gate follows Gm RZ and the loop
-crosses over as a single pole at fc = gm1 Gm RZ/(2 pi CX). The crossover follows gm1 over the
-current range, from about 55 MHz at J - 89 uA to about 140 MHz at J + 89 uA. MRZ is a triode
-NMOS whose gate sits at vz, a replica of the integrator-1 memory gate at J, so its resistance
-follows 1/gm1 over process and temperature and the ratio fc/fz holds at the corners.
+The amplifier drives the gate through CM in series with MRZ. Its transconductance Gm, six times
+that of the pair, is about 1.7 mS into a few hundred kilohm. Below the zero the gate follows
+Gm/(s CM) and the loop has two integrating nodes. MRZ puts the zero near 22 MHz, above which the
+gate follows Gm RZ and the loop crosses over as a single pole at fc = gm1 Gm RZ/(2 pi CX). fc
+follows gm1, from about 45 MHz at J - 89 uA to about 165 MHz at J + 89 uA. MRZ is a triode NMOS
+whose gate sits at vz, a replica of the integrator-1 memory gate at J, so its resistance follows
+1/gm1 over process and temperature and fc/fz holds at the corners.
 
 ========================= ==================== ================================
 node                      capacitance          pole or zero
 ========================= ==================== ================================
-X, integrator 1           2.4 pF               integrator, with gm1 0.5 to 1.4 mS
-X, integrator 2           0.3 pF               integrator, with gm1 0.23 to 0.42 mS
+X, integrator 1           2.2 pF               integrator, gm1 0.44 to 1.37 mS
+X, integrator 2           0.25 pF              integrator, gm1 0.15 to 0.36 mS
 memory gate               2.4 pF with MRZ      zero near 22 MHz
 V1                        about 40 fF          above 1 GHz into MRZ and the TG
-G2 (ML, M2)               about 40 fF          near 700 MHz
+G2 (ML, M2)               about 25 fF          near 1 GHz
 G4 (M5, M3)               about 40 fF          near 700 MHz, half the signal
-MM drain                  about 60 fF          above 5 GHz through MCS
 ========================= ==================== ================================
 
-The two mirror poles near 700 MHz cost 10 to 15 degrees at 140 MHz, which sets the phase margin
-at J + 89 uA. The margin at J - 89 uA is set by fc/fz. The scratch loop runs give 54 to 59
-degrees for fmc over the three corners and both current ends, and 56 to 60 degrees for fmc2;
-fmc_loop gives the figures that the sign-off judges.
+The mirror poles set the margin at J + 89 uA, and fc/fz sets it at J - 89 uA. With the bias
+block, the margin is 60 to 68 degrees for fmc and 67 to 70 degrees for fmc2 over the three corners
+and both ends of the current range (scratch loop decks). fmc_loop gives the figures that the
+sign-off judges, with the pins, the other S/H and the copy block on the node.
 
 Rf and its gate
 ~~~~~~~~~~~~~~~
 
-Rf connects V1, which follows the memory gate between 0.40 and 0.77 V, with the gate of M2,
-0.47 V at ss_cold and 0.92 V at ff_hot. Its gate is at avss, so its overdrive is the higher of
-those two levels less its threshold, and it conducts 0.02 to 0.9 uS over the corners and the
-current range (1 to 50 Mohm). The transmission gate in series conducts 4 to 39 uS at ss_cold,
-about 65 uS at tt and 170 to 200 uS at ff_hot, so it stays below 2% of Rf at every corner. Because
-Rf is above the cascoded output resistance at these levels, the DC gain of the amplifier, and with
-it the input resistance, is set by M2C and M3C, and Rf sets the bias of M2 and shunts it at low
-frequency. A PMOS of useful conductance would need its higher terminal above about 0.75 V at
-ss_cold, where the gate of M2 sits at 0.47 V.
+Rf connects V1, which follows the memory gate between 0.39 and 0.70 V, with the gate of M2, 0.45 to
+0.68 V. Its gate is at avss, so its overdrive is the higher of those two levels less its threshold,
+and it conducts 0.02 to 0.9 uS over the corners and the current range (1 to 50 Mohm). The
+transmission gate in series conducts 4 to 200 uS and so stays below 2% of Rf at every corner.
+Because Rf is above the cascoded output resistance at these levels, the amplifier's DC gain, and
+with it the input resistance, is set by M2C and M3C. Rf shunts M2 at low frequency. A PMOS of
+useful conductance would need its higher terminal above about 0.75 V at ss_cold.
 
 Noise
 ~~~~~
 
 A cell samples gm1 sqrt(kT/CM) times an excess factor F for the amplifier, the J source and MRZ.
-At ff_hot (358 K, MIM about 10% low) with gm1 = 0.85 mS at J and CM = 2.2 pF, that is 41 nA
-sqrt(F). The in-band part of the two integrator-1 S/Hs is one cell's sampled noise over 16, so
-with F = 2 the sampled part is 3.6 nA, against a budget of 4.0 nA, and 4.4 nA in all with 2.5 nA
-of continuous noise. The noise bench gives the figure that the sign-off judges.
+With gm1 = 0.85 mS at J and CM = 2.2 pF at ff_hot, that is 41 nA sqrt(F), and the in-band part of
+the two integrator-1 S/Hs is one cell's sampled noise over 16. The noise bench gives 114 and 95 nA
+sampled by S/H-A1 and S/H-B1 at tt, an excess F of about 7, and 9.7 nA in band against the 6 nA
+of the specification. The amplifier's input noise reaches the memory through the 2.2 pF on X,
+as a current that rises with frequency up to the loop bandwidth, and it dominates F.
 
 Sample-and-hold and bias
 ------------------------
 
 A sample-and-hold (``sample_hold``, ``sample_hold2`` for integrator 2) holds two cells, their bias
-(``xbias``) and the copy block (``cmff``, ``cmff2``). xbias mirrors the S/H's ib into the tail of
-both pairs (2 ib), the gates of the output cascodes and vgj, a replica of the memory gate that the
-reset switches load. The copy block delivers one eighth of the differential held current through
-cascoded copies, with the common mode taken out by a sensed replica (feed-forward), and feeds one
-sixteenth of the held common mode back into X while the other S/H samples, so that each
-integrator leaks common mode by about 6% a period and differential signal not at all.
+(``xbias``) and the copy block (``cmff``, ``cmff2``). xbias mirrors the S/H's ib into the gates of
+the output cascodes. The copy block delivers the differential held current through copies of the
+memory (one eighth in integrator 1, one quarter in integrator 2), with the common mode taken out
+by a sensed replica (feed-forward). It also compares copies at the held gates with the same copies
+at vz and feeds the difference back into X while the other S/H samples, so that integrator 1 leaks
+about 1/8 and integrator 2 about 1/4 of its common mode a period and no differential signal.
+Because the reference is the same device at the zero-state gate, the common mode settles at J
+whatever the copy ratio.
 
-The bias block mirrors iref into every ib, the dac biases, vx (a 2/4 um NMOS diode at 14 uA, 0.61
-to 0.63 V at every corner), vz (a replica of the integrator-1 memory at J density, the gate of
-every MRZ), and vcas1 and vcas2 (a replica of each integrator's memory cascode at its density,
-0.38 V above a 56 um rppd), which place the memory drains 0.3 to 0.5 V above avss.
+The bias block mirrors iref into every ib and the dac biases, divides avdd into vx, and makes vz
+(a 0.55/0.5 um NMOS diode at 14 uA, the integrator-1 memory at J density). vz is the reset level
+of every memory gate and the gate of every MRZ.
 
 Dump node
 ---------
 
-In phi2 the pins, both dacs and the unused copies are steered to the dump node. It is six vx
-diodes in parallel, fed by 84 uA from a PMOS mirror of ib, so it sits within 10 mV of vx with
-about 1.2 kohm, and it needs no loop of its own.
+In phi2 the pins, both dacs and the unused copies are steered to the dump node, which a small
+regulator holds at vx: a PMOS pair compares the node with vx and drives an NMOS sink and a PMOS
+source through followers.
+
+Steering
+--------
+
+clockgen drives the steering switches with c1 and c1b from a cross-coupled NAND pair, so that at
+each edge one side closes before the other opens and no pin or dac output is ever left without a
+path.
