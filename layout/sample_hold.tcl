@@ -1,0 +1,703 @@
+# device sizes as in the schematic: MOS total width, length and fingers, resistors and
+# capacitors width and length (um)
+array set size {
+    fmc.MJ     {22   1    11}
+    fmc.RJ     {5.5  20}
+    fmc.MCS    {24   0.3  6}
+    fmc.MM     {6    0.5  2}
+    fmc.CM     {40   40}
+    fmc.MRZ    {1.6  0.4  1}
+    fmc.MZ     {2    0.13 1}
+    fmc.MHP    {1    0.13 1}
+    fmc.MHN    {0.5  0.13 1}
+    fmc.MI     {6    0.3  2}
+    fmc.MR     {6    0.3  2}
+    fmc.MT     {8    1    4}
+    fmc.ML     {1    0.13 1}
+    fmc.M2     {6    0.13 6}
+    fmc.M2C    {6    0.25 6}
+    fmc.MRF    {0.3  8    1}
+    fmc.MFN    {0.5  0.13 1}
+    fmc.MFP    {0.5  0.13 1}
+    fmc.MLR    {1    0.13 1}
+    fmc.M4     {1    0.13 1}
+    fmc.M5     {0.5  0.13 1}
+    fmc.M3     {3    0.13 6}
+    fmc.M3C    {3    0.25 6}
+    fmc.MSN    {2    0.13 1}
+    fmc.MSP    {4    0.13 1}
+    fmc.MDN    {1    0.13 1}
+    fmc.MDP    {2    0.13 1}
+    fmc.MRN    {2    0.13 1}
+    fmc.MRP    {4    0.13 1}
+    cmff.MCP   {0.75 0.5  1}
+    cmff.MCN   {0.75 0.5  1}
+    cmff.MKP   {3    0.3  1}
+    cmff.MKN   {3    0.3  1}
+    cmff.MSP   {0.75 0.5  1}
+    cmff.MSN   {0.75 0.5  1}
+    cmff.MKS   {6    0.3  2}
+    cmff.MD    {4    1    2}
+    cmff.MOP   {2    1    1}
+    cmff.MON   {2    1    1}
+    cmff.MFP   {0.75 0.5  1}
+    cmff.MFN   {0.75 0.5  1}
+    cmff.MKF   {6    0.3  2}
+    cmff.MFR   {4    1    2}
+    cmff.RFR   {1    20}
+    cmff.MFD   {4    1    4}
+    cmff.MFOP  {1    1    1}
+    cmff.MFON  {1    1    1}
+    cmff.MFSP  {1.5  2    1}
+    cmff.MFSN  {1.5  2    1}
+    xbias.MB   {2    1    1}
+    xbias.RB   {0.5  20}
+    xbias.MFA  {2    1    1}
+    xbias.MFC  {2    1    1}
+    xbias.MFK  {2    1    1}
+    xbias.MFG  {2    1    1}
+    xbias.RF   {2    20}
+    xbias.CB   {20   20}
+    xbias.MTD  {4    1    2}
+    xbias.MPS  {2    1    1}
+    xbias.MPC  {0.7  2    1}
+    xbias.MNC  {1    4    1}
+    xbias.CN   {15   15}
+    xbias.CP   {15   15}
+    xbias.CC   {15   15}
+    xbias.MCT  {2.2  0.3  1}
+    xbias.RCB  {0.5  56}
+    xbias.MGR  {0.55 0.5  1}
+    xbias.CK   {15   15}
+    xbias.CG   {15   15}
+}
+
+# connections: MOS drain gate source (bodies on avss and avdd), resistor and capacitor ends
+set ports(fmc) {avdd avss x xs g s sb r rb vbp vx vz vgj vbn vcas vbpc vbnc}
+set devices(fmc) {
+    MJ   pmos {x vbp nj}
+    RJ   rppd {avdd nj}
+    MCS  nmos {x vcas nm}
+    MM   nmos {nm g avss}
+    CM   cmim {g nz}
+    MRZ  nmos {nz vz avss}
+    MZ   nmos {nz hz avss}
+    MHP  pmos {hz s avdd}
+    MHN  nmos {hz s avss}
+    MI   nmos {g2 xs nt}
+    MR   nmos {g3 vx nt}
+    MT   nmos {nt vbn avss}
+    ML   pmos {g2 g2 avdd}
+    M2   pmos {n2 g2 avdd}
+    M2C  pmos {v1 vbpc n2}
+    MRF  pmos {v1 avss nrf}
+    MFN  nmos {nrf avdd g2}
+    MFP  pmos {nrf avss g2}
+    MLR  pmos {g3 g3 avdd}
+    M4   pmos {g4 g3 avdd}
+    M5   nmos {g4 g4 avss}
+    M3   nmos {n3 g4 avss}
+    M3C  nmos {v1 vbnc n3}
+    MSN  nmos {v1 s g}
+    MSP  pmos {v1 sb g}
+    MDN  nmos {g sb g}
+    MDP  pmos {g s g}
+    MRN  nmos {vgj r g}
+    MRP  pmos {vgj rb g}
+}
+set ports(cmff) {avdd avss gp gn cpp cpn vcas vbp vbn cmp cmn}
+set devices(cmff) {
+    MCP  nmos {np gp avss}
+    MCN  nmos {nn gn avss}
+    MKP  nmos {cpp vcas np}
+    MKN  nmos {cpn vcas nn}
+    MSP  nmos {ns gp avss}
+    MSN  nmos {ns gn avss}
+    MKS  nmos {dc vcas ns}
+    MD   pmos {dc dc avdd}
+    MOP  pmos {cpp dc avdd}
+    MON  pmos {cpn dc avdd}
+    MFP  nmos {nf gp avss}
+    MFN  nmos {nf gn avss}
+    MKF  nmos {fb vcas nf}
+    MFR  pmos {fb vbp nfr}
+    RFR  rppd {avdd nfr}
+    MFD  pmos {fb fb avdd}
+    MFOP pmos {cmp fb avdd}
+    MFON pmos {cmn fb avdd}
+    MFSP nmos {cmp vbn avss}
+    MFSN nmos {cmn vbn avss}
+}
+set ports(xbias) {avdd avss ib vgj vbn vcas vbpc vbnc}
+set devices(xbias) {
+    MB   pmos {ib ib nb}
+    RB   rppd {avdd nb}
+    MFA  pmos {vbn ib nf}
+    MFC  pmos {vbnc ib nf}
+    MFK  pmos {vcas ib nf}
+    MFG  pmos {vgj ib nf}
+    RF   rppd {avdd nf}
+    CB   cmim {avdd ib}
+    MTD  nmos {vbn vbn avss}
+    MPS  nmos {vbpc vbn avss}
+    MPC  pmos {vbpc vbpc avdd}
+    MNC  nmos {vbnc vbnc avss}
+    CN   cmim {vbn avss}
+    CP   cmim {avdd vbpc}
+    CC   cmim {vbnc avss}
+    MCT  nmos {vcas vcas nct}
+    RCB  rppd {nct avss}
+    MGR  nmos {vgj vgj avss}
+    CK   cmim {vcas avss}
+    CG   cmim {vgj avss}
+}
+set instances {
+    Xbias xbias {avdd avss ib vgj vbn vcas vbpc vbnc}
+    Xp    fmc   {avdd avss xp xp gp s sb r rb ib vx vz vgj vbn vcas vbpc vbnc}
+    Xn    fmc   {avdd avss xn xn gn s sb r rb ib vx vz vgj vbn vcas vbpc vbnc}
+    Xcopy cmff  {avdd avss gp gn cpp cpn vcas ib vbn cmp cmn}
+}
+set cell_ports {avdd avss xp xn s sb r rb ib vx vz cpp cpn cmp cmn}
+
+# floorplan, bottom row first: devices, matched groups (abba) and their end dummies
+set rows {
+    {Xp.RJ Xn.RJ Xcopy.RFR Xbias.RB Xbias.RF Xbias.RCB
+     Xbias.MTD Xbias.MPS Xbias.MNC Xbias.MCT Xbias.MGR
+     Xcopy.MCP Xcopy.MCN Xcopy.MSP Xcopy.MSN Xcopy.MFP Xcopy.MFN
+     Xcopy.MKP Xcopy.MKN Xcopy.MKS Xcopy.MKF Xcopy.MFSP Xcopy.MFSN}
+    {Xp.MCS Xp.MT {abba Xp.MI Xp.MR} Xp.MRZ Xp.MZ Xp.MHN Xp.MFN Xp.M5 Xp.M3 Xp.M3C
+     Xp.MSN Xp.MDN Xp.MRN
+     dummy {abba Xp.MM Xn.MM} dummy
+     Xn.MRN Xn.MDN Xn.MSN Xn.M3C Xn.M3 Xn.M5 Xn.MFN Xn.MHN Xn.MZ Xn.MRZ
+     {abba Xn.MI Xn.MR} Xn.MT Xn.MCS}
+    {Xp.MJ Xp.MHP Xp.ML Xp.M2 Xp.M2C Xp.MRF Xp.MFP Xp.MLR Xp.M4 Xp.MSP Xp.MDP Xp.MRP
+     Xcopy.MD Xcopy.MOP Xcopy.MON Xcopy.MFR Xcopy.MFD Xcopy.MFOP Xcopy.MFON}
+    {Xn.MJ Xn.MHP Xn.ML Xn.M2 Xn.M2C Xn.MRF Xn.MFP Xn.MLR Xn.M4 Xn.MSP Xn.MDP Xn.MRP
+     Xbias.MB Xbias.MFA Xbias.MFC Xbias.MFK Xbias.MFG Xbias.MPC}
+}
+
+# capacitor rows, bottom first: the memory capacitors as quarter units in common centroid
+set cap_rows {
+    {Xp.CM Xn.CM Xn.CM Xp.CM}
+    {Xn.CM Xp.CM Xp.CM Xn.CM}
+    {Xbias.CB Xbias.CN Xbias.CP}
+    {Xbias.CC Xbias.CK Xbias.CG}
+}
+set cap_units(fmc.CM) 4
+
+set out build/layout/sample_hold_magic.gds
+set resistor_bar 10.0
+set device_gap 0.6
+set extblock_margin 0.4
+set track_pitch 0.6
+set track_width 0.3
+set supply_width 0.8
+set cap_slot 23.5
+set cap_row_gap 4.0
+set column_pitch 0.6
+set origin 3.0
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc via {type x y {half 0.1}} {
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# device list with global nets
+foreach {inst sub map} $instances {
+    foreach port $ports($sub) net $map {
+        set netmap($inst,$port) $net
+    }
+    foreach {name type nets} $devices($sub) {
+        set global {}
+        foreach net $nets {
+            if {[info exists netmap($inst,$net)]} {
+                lappend global $netmap($inst,$net)
+            } else {
+                lappend global $inst/$net
+            }
+        }
+        set device($inst.$name) [list $type $sub.$name $global]
+    }
+}
+
+proc device_nets {key} {
+    global device
+    return [lindex $device($key) 2]
+}
+
+proc device_size {key} {
+    global device size
+    return $size([lindex $device($key) 1])
+}
+
+proc device_type {key} {
+    global device
+    return [lindex $device($key) 0]
+}
+
+# place a kit device with its lower left at x y, return its box and the labels the
+# generator put in it; the labels are erased once the layout is drawn
+proc place {generator name x y parameters candidates} {
+    global placed_cells
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$generator $name {*}$parameters doports 1
+    select cell $name
+    set bounds [box values]
+    set cell [instance list celldef $name]
+    lappend placed_cells $cell
+    load $cell
+    select top cell
+    set local [box values]
+    set dx [expr {[lindex $bounds 0] - [lindex $local 0]}]
+    set dy [expr {[lindex $bounds 1] - [lindex $local 1]}]
+    set labels {}
+    foreach label $candidates {
+        box values -999 -999 -999 -999
+        findlabel $label
+        set found [box values]
+        if {[lindex $found 0] != -999} {
+            lappend labels $label [expr {[lindex $found 0] + $dx}] [expr {[lindex $found 1] + $dy}]
+        }
+    }
+    load sample_hold
+    return [list $bounds $labels]
+}
+
+# pins: net, kind (stub on metal2 from below, riser or drop on metal4), x and start y
+proc pin {channel net kind x y} {
+    global pins
+    lappend pins($channel) [list $net $kind $x $y]
+}
+
+# gate pads of one run: a metal1 strap, a metal1 tab down to a via stack under the middle
+# pad, and a metal4 riser
+proc gate_run {channel net pads} {
+    set xs [lsort -real [lmap p $pads {lindex $p 0}]]
+    set y [lindex [lindex $pads 0] 1]
+    set x1 [lindex $xs 0]
+    set x2 [lindex $xs end]
+    if {[llength $xs] > 1} {
+        rect metal1 [expr {$x1 - 0.215}] [expr {$y - 0.105}] [expr {$x2 + 0.215}] [expr {$y + 0.105}]
+    }
+
+    # narrow and long fingers bring the strips' metal2 within 0.11 um of the pads, so the
+    # stack sits 0.4 um below them
+    set xv [lindex $xs [expr {[llength $xs] / 2}]]
+    set yv [expr {$y - 0.4}]
+    rect metal1 [expr {$xv - 0.15}] [expr {$yv - 0.2}] [expr {$xv + 0.15}] [expr {$y + 0.105}]
+    rect metal2 [expr {$xv - 0.15}] [expr {$yv - 0.25}] [expr {$xv + 0.15}] [expr {$yv + 0.25}]
+    via via1 $xv $yv
+    via_stack $xv $yv
+    pin $channel $net riser $xv $yv
+}
+
+proc via_stack {x y} {
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    via via2 $x $y
+    via via3 $x $y
+}
+
+# a MOS group: strips carry nets in order, fingers carry gate nets
+proc mos_group {channel type x y w l nets gates} {
+    global instance_count
+    set nf [llength $gates]
+    set name dev[incr instance_count]
+    if {$type eq "nmos"} {set generator sg13_lv_nmos} else {set generator sg13_lv_pmos}
+    set candidates {D S G}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend candidates D$k S$k G$k
+    }
+    lassign [place $generator $name $x $y [list w $w l $l nf $nf topc 0 botc 1 viagate 0] $candidates] \
+        bounds labels
+    set found {}
+    set pads {}
+    foreach {label lx ly} $labels {
+        if {[string index $label 0] eq "G"} {
+            lappend pads [list $lx $ly]
+        } else {
+            lappend found $lx
+            set strip_y $ly
+        }
+    }
+    set pads [lsort -real -index 0 $pads]
+    if {[llength $pads] != $nf} {error "$name: [llength $pads] gate pads for $nf fingers"}
+
+    # the generator labels only some of the shared strips, so take them from the pad pitch
+    set pitch [expr {$l + 0.38}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {[lindex $pads 0 0] + ($k - 0.5) * $pitch}]
+        lappend strips [list $sx $strip_y]
+    }
+    foreach lx $found {
+        set nearest [lindex [lsort -real [lmap s $strips {expr {abs([lindex $s 0] - $lx)}}]] 0]
+        if {$nearest > 0.003} {error "$name: strip label at $lx is off the pad pitch"}
+    }
+    foreach strip $strips net $nets {
+        lassign $strip sx sy
+        pin $channel $net stub $sx $sy
+
+        # the generator's contact metal on a narrow finger is under the minimum area
+        if {$w < 0.4} {
+            rect metal1 [expr {$sx - 0.15}] [expr {$sy - 0.105}] [expr {$sx + 0.15}] [expr {$sy + 0.225}]
+        }
+    }
+    set run {}
+    set previous ""
+    foreach pad $pads net $gates {
+        if {$net ne $previous && $run ne ""} {
+            gate_run $channel $previous $run
+            set run {}
+        }
+        lappend run $pad
+        set previous $net
+    }
+    gate_run $channel $previous $run
+    return $bounds
+}
+
+proc mos_device {channel key x y} {
+    lassign [device_size $key] w l ng
+    lassign [device_nets $key] drain gate source
+    set nets {}
+    set gates {}
+    for {set k 0} {$k <= $ng} {incr k} {
+        lappend nets [expr {$k % 2 ? $source : $drain}]
+    }
+    for {set k 0} {$k < $ng} {incr k} {
+        lappend gates $gate
+    }
+    return [mos_group $channel [device_type $key] $x $y [expr {double($w) / $ng}] $l $nets $gates]
+}
+
+# two devices of two fingers each sharing their sources, fingers in the order a b b a
+proc abba {channel first second x y} {
+    lassign [device_size $first] w l ng
+    lassign [device_size $second] w2 l2 ng2
+    if {$w != $w2 || $l != $l2 || $ng != 2 || $ng2 != 2} {
+        error "$first and $second are not a pair of two-finger devices"
+    }
+    lassign [device_nets $first] da ga sa
+    lassign [device_nets $second] db gb sb
+    if {$sa ne $sb} {error "$first and $second share no source"}
+    return [mos_group $channel [device_type $first] $x $y [expr {$w / 2.0}] $l \
+        [list $da $sa $db $sa $da] [list $ga $gb $gb $ga]]
+}
+
+# a resistor as equal bars in series, joined alternately at top and bottom
+proc resistor {channel key x y} {
+    global resistor_bar instance_count
+    lassign [device_size $key] w l
+    set l [expr {double($l)}]
+    lassign [device_nets $key] first second
+    set bars [expr {int(ceil($l / $resistor_bar - 1e-9))}]
+    while {abs(round($l / $bars * 200.0) - $l / $bars * 200.0) > 1e-6} {incr bars}
+    set name dev[incr instance_count]
+    set candidates {R1 R2}
+    for {set k 0} {$k < $bars} {incr k} {
+        lappend candidates R1_$k R2_$k
+    }
+    lassign [place rppd $name $x $y [list w $w l [expr {$l / $bars}] nx $bars bar 0 guard 0] \
+        $candidates] bounds labels
+    foreach {label lx ly} $labels {
+        set at($label) [list $lx $ly]
+    }
+    for {set k 0} {$k < $bars} {incr k} {
+        if {$bars == 1} {set a R1; set b R2} else {set a R1_$k; set b R2_$k}
+        if {![info exists at($a)] || ![info exists at($b)]} {error "$name: no ends for bar $k"}
+        set pa $at($a)
+        set pb $at($b)
+        if {[lindex $pa 1] > [lindex $pb 1]} {
+            set top($k) $pa
+            set bottom($k) $pb
+        } else {
+            set top($k) $pb
+            set bottom($k) $pa
+        }
+    }
+    for {set k 0} {$k < $bars - 1} {incr k} {
+        if {$k % 2 == 0} {set end top} else {set end bottom}
+        lassign [set ${end}($k)] xa ya
+        lassign [set ${end}([expr {$k + 1}])] xb yb
+        rect metal2 $xa [expr {$ya - 0.145}] $xb [expr {$ya + 0.145}]
+    }
+    resistor_end $channel $first bottom {*}$bottom(0)
+    set last [expr {$bars - 1}]
+    if {$bars % 2} {
+        resistor_end $channel $second top {*}$top($last)
+    } else {
+        resistor_end $channel $second bottom {*}$bottom($last)
+    }
+    return $bounds
+}
+
+proc resistor_end {channel net end x y} {
+    if {$end eq "top"} {
+        pin $channel $net stub $x $y
+    } else {
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.6}] [expr {$x + 0.18}] [expr {$y + 0.1}]
+        via_stack $x [expr {$y - 0.3}]
+        pin $channel $net riser $x [expr {$y - 0.3}]
+    }
+}
+
+# one track for each net of a channel from y up, avss lowest and avdd highest; returns the top
+proc lay_tracks {channel y} {
+    global pins track track_width track_pitch supply_width
+    set nets {}
+    foreach p $pins($channel) {
+        set net [lindex $p 0]
+        if {$net ni {avss avdd} && $net ni $nets} {lappend nets $net}
+    }
+    set edge [expr {$y - ($track_pitch - $track_width)}]
+    foreach net [concat avss $nets avdd] {
+        if {$net in {avss avdd}} {set width $supply_width} else {set width $track_width}
+        set center [expr {$edge + $track_pitch - $track_width + $width / 2.0}]
+        set track($channel,$net) [list $center [expr {$width / 2.0}]]
+        set edge [expr {$center + $width / 2.0}]
+    }
+    return $edge
+}
+
+proc dummy {channel type w l x y} {
+    if {$type eq "nmos"} {set net avss} else {set net avdd}
+    return [mos_group $channel $type $x $y $w $l [list $net $net] [list $net]]
+}
+
+load sample_hold
+box values 0 0 0 0
+set instance_count 0
+set placed_cells {}
+set device_bottom 1.3
+set row_y 2.0
+
+# transistor rows, each with its channel of tracks above
+set row_index 0
+foreach row $rows {
+    set x $origin
+    set y [expr {$row_y + $device_bottom}]
+    set top $y
+    set has_pmos 0
+    for {set k 0} {$k < [llength $row]} {incr k} {
+        set item [lindex $row $k]
+        if {$item eq "dummy"} {
+            set next [lindex $row [expr {$k + 1}]]
+            if {[lindex $next 0] eq "abba"} {set group $next} else {set group [lindex $row [expr {$k - 1}]]}
+            set first [lindex $group 1]
+            lassign [device_size $first] w l ng
+            set bounds [dummy $row_index [device_type $first] [expr {$w / 2.0}] $l $x $y]
+        } elseif {[lindex $item 0] eq "abba"} {
+            set bounds [abba $row_index [lindex $item 1] [lindex $item 2] $x $y]
+            set first [lindex $item 1]
+        } elseif {[device_type $item] eq "rppd"} {
+            set bounds [resistor $row_index $item $x $y]
+            set bounds [lreplace $bounds 2 2 [expr {[lindex $bounds 2] + $extblock_margin}]]
+            set first ""
+        } else {
+            set bounds [mos_device $row_index $item $x $y]
+            set first $item
+        }
+        if {$first ne ""} {
+            if {[device_type $first] eq "pmos"} {set has_pmos 1}
+        }
+        set x [expr {[lindex $bounds 2] + $device_gap}]
+        if {[lindex $bounds 3] > $top} {set top [lindex $bounds 3]}
+    }
+    set row_info($row_index) [list $row_y $top [expr {$x - $device_gap}] $has_pmos]
+
+    set channel_top [lay_tracks $row_index [expr {$top + 0.5}]]
+    set row_y [expr {$channel_top + 1.1}]
+    incr row_index
+}
+
+# capacitor rows: each unit drops its bottom plate and top plate to the capacitor channel
+set cap_channel mim
+foreach row $cap_rows {
+    foreach key $row {
+        foreach net [device_nets $key] {
+            pin $cap_channel $net drop 0 0
+        }
+    }
+}
+set plate_y [expr {[lay_tracks $cap_channel [expr {$channel_top + 0.9}]] + 3.5}]
+set pins($cap_channel) {}
+set max_x 0
+set cap_row 0
+foreach row $cap_rows {
+    set slot 0
+    set row_height 0
+    set bottom_offset [expr {1.0 + 3.6 * $cap_row}]
+    set top_offset [expr {$bottom_offset + 2.0}]
+    foreach key $row {
+        lassign [device_size $key] w l
+        set sub_key [lindex $device($key) 1]
+        if {[info exists cap_units($sub_key)]} {
+            set side [expr {sqrt($cap_units($sub_key))}]
+            set w [expr {$w / $side}]
+            set l [expr {$l / $side}]
+        }
+        set x [expr {$origin + $slot * $cap_slot}]
+        set name dev[incr instance_count]
+        lassign [place cap_cmim $name $x $plate_y [list w $w l $l] {}] bounds labels
+        lassign [device_nets $key] top_net bottom_net
+        set ux [lindex $bounds 0]
+        set uy [lindex $bounds 1]
+
+        # bottom plate: metal5 tab and via4
+        set xb [expr {$ux + $bottom_offset}]
+        rect metal5 [expr {$xb - 0.5}] [expr {$uy - 1.3}] [expr {$xb + 0.5}] [expr {$uy + 0.3}]
+        via via4 $xb [expr {$uy - 0.9}]
+        pin $cap_channel $bottom_net drop $xb [expr {$uy - 0.9}]
+
+        # top plate: topmetal1 tab, topvia1 to a metal5 landing and via4
+        set xt [expr {$ux + $top_offset}]
+        rect metal6 [expr {$xt - 0.82}] [expr {$uy - 2.6}] [expr {$xt + 0.82}] [expr {$uy + 1.6}]
+        rect metal5 [expr {$xt - 0.5}] [expr {$uy - 2.9}] [expr {$xt + 0.5}] [expr {$uy - 1.4}]
+        via via5 $xt [expr {$uy - 1.9}] 0.31
+        via via4 $xt [expr {$uy - 2.6}]
+        pin $cap_channel $top_net drop $xt [expr {$uy - 2.6}]
+
+        if {[lindex $bounds 3] - $uy > $row_height} {set row_height [expr {[lindex $bounds 3] - $uy}]}
+        if {[lindex $bounds 2] > $max_x} {set max_x [lindex $bounds 2]}
+        incr slot
+    }
+    set plate_y [expr {$plate_y + $row_height + $cap_row_gap}]
+    incr cap_row
+}
+set caps_top [expr {$plate_y - $cap_row_gap}]
+
+# band of metal4 columns right of the rows and capacitors, one for each net in more than one channel
+set channels [concat [lsort -integer [array names pins -regexp {^[0-9]+$}]] $cap_channel]
+foreach channel $channels {
+    foreach p $pins($channel) {
+        set net [lindex $p 0]
+        if {![info exists net_channels($net)] || $channel ni $net_channels($net)} {
+            lappend net_channels($net) $channel
+        }
+    }
+}
+foreach {index info} [array get row_info] {
+    lassign $info y0 y1 x_end
+    if {$x_end + 2.2 > $max_x} {set max_x [expr {$x_end + 2.2}]}
+}
+set column_x [expr {$max_x + 1.0}]
+set column_nets {}
+foreach net [lsort [array names net_channels]] {
+    if {[llength $net_channels($net)] > 1} {
+        lappend column_nets $net
+        set column($net) $column_x
+        set column_x [expr {$column_x + $column_pitch}]
+    }
+}
+set ring_x2 [expr {$column_x + 1.0}]
+set ring_y2 [expr {$caps_top + 1.5}]
+
+# nwell ties of the pmos rows to avdd at their right ends
+foreach index [lsort -integer [array names row_info]] {
+    lassign $row_info($index) y0 y1 x_end has_pmos
+    if {$has_pmos} {
+        rect nwell [expr {$origin - 1.2}] [expr {$y0 - 0.4}] [expr {$x_end + 2.0}] [expr {$y1 + 0.3}]
+        rect nsd [expr {$origin - 0.8}] $y0 [expr {$x_end + 1.6}] [expr {$y0 + 0.5}]
+        rect nsc [expr {$origin - 0.63}] [expr {$y0 + 0.17}] [expr {$x_end + 1.43}] [expr {$y0 + 0.33}]
+        rect metal1 [expr {$origin - 0.7}] [expr {$y0 + 0.1}] [expr {$x_end + 1.5}] [expr {$y0 + 0.4}]
+        set xt [expr {$x_end + 1.2}]
+        via via1 $xt [expr {$y0 + 0.25}]
+        pin $index avdd stub $xt [expr {$y0 + 0.25}]
+        rect metal2 [expr {$xt - 0.1}] [expr {$y0 + 0.1}] [expr {$xt + 0.1}] [expr {$y0 + 0.4}]
+    } else {
+        rect psd 0 $y0 $ring_x2 [expr {$y0 + 0.5}]
+        rect psc 0.17 [expr {$y0 + 0.17}] [expr {$ring_x2 - 0.17}] [expr {$y0 + 0.33}]
+        rect metal1 0.1 [expr {$y0 + 0.1}] [expr {$ring_x2 - 0.1}] [expr {$y0 + 0.4}]
+    }
+}
+
+# substrate ring on avss around the core, joined to every avss track at the left
+foreach {x1 y1 x2 y2} [list 0 0 $ring_x2 0.8  0 [expr {$ring_y2 - 0.8}] $ring_x2 $ring_y2 \
+        0 0 0.8 $ring_y2  [expr {$ring_x2 - 0.8}] 0 $ring_x2 $ring_y2] {
+    rect psd $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} [list 0.17 0.17 [expr {$ring_x2 - 0.17}] 0.63 \
+        0.17 [expr {$ring_y2 - 0.63}] [expr {$ring_x2 - 0.17}] [expr {$ring_y2 - 0.17}] \
+        0.17 0.17 0.63 [expr {$ring_y2 - 0.17}] \
+        [expr {$ring_x2 - 0.63}] 0.17 [expr {$ring_x2 - 0.17}] [expr {$ring_y2 - 0.17}]] {
+    rect psc $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+}
+foreach channel $channels {
+    if {[info exists track($channel,avss)]} {
+        set ty [lindex $track($channel,avss) 0]
+        via via1 0.4 $ty
+        via via2 0.4 $ty
+        rect metal2 0.25 [expr {$ty - 0.25}] 0.55 [expr {$ty + 0.25}]
+        lappend pins($channel) [list avss ring 0.4 $ty]
+    }
+}
+
+# tracks with the stubs, risers and drops that land on them
+foreach channel $channels {
+    foreach p $pins($channel) {
+        lassign $p net kind x y
+        lappend span($channel,$net) $x
+    }
+    foreach key [array names span $channel,*] {
+        set net [lindex [split $key ,] 1]
+        if {[info exists column($net)]} {lappend span($key) $column($net)}
+        set xs [lsort -real $span($key)]
+        lassign $track($key) ty half
+        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$ty - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + $half}]
+        if {[info exists column($net)]} {
+            via via3 $column($net) $ty
+            lappend column_span($net) $ty
+        }
+        if {$net in $cell_ports && ![info exists labelled($net)]} {
+            set labelled($net) 1
+            set lx [expr {[lindex $xs 0] - 0.1}]
+            box values [snap $lx] [snap $ty] [snap $lx] [snap $ty]
+            label $net c metal3
+        }
+    }
+    foreach p $pins($channel) {
+        lassign $p net kind x y
+        set ty [lindex $track($channel,$net) 0]
+        switch $kind {
+            stub {
+                rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
+                via via2 $x $ty
+            }
+            riser {
+                rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.2}]
+                via via3 $x $ty
+            }
+            drop {
+                rect metal4 [expr {$x - 0.15}] [expr {$ty - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                via via3 $x $ty
+            }
+        }
+    }
+}
+foreach net $column_nets {
+    set ys [lsort -real $column_span($net)]
+    set x $column($net)
+    rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# the generators' port labels would name nets inside the cells
+foreach cell [lsort -unique $placed_cells] {
+    load $cell
+    select top cell
+    erase labels
+}
+load sample_hold
+select top cell
+puts "sample_hold: [box values] um"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt

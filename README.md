@@ -57,8 +57,11 @@ netlists into build/xschem/. The levels above them are hand-written SPICE.
 | steer | spice/steer.spice | NMOS pair that sends a current to a summing node in phi1 and to the dump node otherwise |
 | sidsm | spice/sidsm.spice | top cell: bias, clocks, both integrators, dac1 (four units), dac2 (one unit), dump, comparator, register (sg13g2_dfrbp_1) and DAC drivers |
 
-The sample-and-hold has its own configuration, signoff/sample_hold.toml, which simulates
-build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and xbias netlists.
+The sample-and-hold has its own configuration, signoff/sample_hold.toml, which checks its
+layout against build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and
+xbias netlists, without their estimated wire loads (Cw), and simulates the extracted cell.
+`make layout` draws the cell with the Magic script layout/sample_hold.tcl into
+build/layout/sample_hold.gds, and `make layout-png` renders doc/sample_hold_layout.png from it.
 
 ## Results
 
