@@ -44,8 +44,9 @@ layout: build/layout/sample_hold.gds
 # Magic's rppd cells lack EXTBlock, which extblock.py adds
 build/layout/sample_hold.gds: layout/sample_hold.tcl layout/extblock.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sample_hold.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
+	rm -f build/layout/sample_hold_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sample_hold.tcl > build/layout/magic.log 2>&1
+	@test -f build/layout/sample_hold_magic.gds || { tail -5 build/layout/magic.log; exit 1; }
 	python3 layout/extblock.py build/layout/sample_hold_magic.gds $@
 
 layout-png: doc/sample_hold_layout.png

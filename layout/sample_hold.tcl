@@ -159,21 +159,21 @@ set instances {
 }
 set cell_ports {avdd avss xp xn s sb r rb ib vx vz cpp cpn cmp cmn}
 
-# floorplan, bottom row first: devices, matched groups (abba) and their end dummies
+# floorplan, bottom row first, with matched groups (abba) and their end dummies; each change
+# between pmos and the rest starts a new well segment
 set rows {
-    {Xp.RJ Xn.RJ Xcopy.RFR Xbias.RB Xbias.RF Xbias.RCB
-     Xbias.MTD Xbias.MPS Xbias.MNC Xbias.MCT Xbias.MGR
-     Xcopy.MCP Xcopy.MCN Xcopy.MSP Xcopy.MSN Xcopy.MFP Xcopy.MFN
-     Xcopy.MKP Xcopy.MKN Xcopy.MKS Xcopy.MKF Xcopy.MFSP Xcopy.MFSN}
-    {Xp.MCS Xp.MT {abba Xp.MI Xp.MR} Xp.MRZ Xp.MZ Xp.MHN Xp.MFN Xp.M5 Xp.M3 Xp.M3C
-     Xp.MSN Xp.MDN Xp.MRN
-     dummy {abba Xp.MM Xn.MM} dummy
+    {Xp.RJ Xn.RJ Xcopy.RFR Xbias.RB Xbias.RF Xbias.RCB Xbias.MCT Xbias.MGR Xbias.MNC Xbias.MTD Xbias.MPS
+     Xbias.MPC Xbias.MFG Xbias.MFK Xbias.MFC Xbias.MFA Xbias.MB}
+    {Xp.MHP Xp.ML Xp.M2 Xp.MFP Xp.MRF Xp.M2C Xp.MLR Xp.M4 Xp.MSP Xp.MDP Xp.MRP
+     Xp.MRN Xp.MDN Xp.MSN Xp.M3C Xp.M3 Xp.M5 Xp.MFN Xp.MHN Xp.MZ Xp.MRZ
+     {abba Xp.MI Xp.MR} Xp.MT Xp.MCS Xp.MJ}
+    {Xn.MHP Xn.ML Xn.M2 Xn.MFP Xn.MRF Xn.M2C Xn.MLR Xn.M4 Xn.MSP Xn.MDP Xn.MRP
      Xn.MRN Xn.MDN Xn.MSN Xn.M3C Xn.M3 Xn.M5 Xn.MFN Xn.MHN Xn.MZ Xn.MRZ
-     {abba Xn.MI Xn.MR} Xn.MT Xn.MCS}
-    {Xp.MJ Xp.MHP Xp.ML Xp.M2 Xp.M2C Xp.MRF Xp.MFP Xp.MLR Xp.M4 Xp.MSP Xp.MDP Xp.MRP
-     Xcopy.MD Xcopy.MOP Xcopy.MON Xcopy.MFR Xcopy.MFD Xcopy.MFOP Xcopy.MFON}
-    {Xn.MJ Xn.MHP Xn.ML Xn.M2 Xn.M2C Xn.MRF Xn.MFP Xn.MLR Xn.M4 Xn.MSP Xn.MDP Xn.MRP
-     Xbias.MB Xbias.MFA Xbias.MFC Xbias.MFK Xbias.MFG Xbias.MPC}
+     {abba Xn.MI Xn.MR} Xn.MT Xn.MCS Xn.MJ}
+    {dummy {abba Xp.MM Xn.MM} dummy
+     Xcopy.MCP Xcopy.MKP Xcopy.MCN Xcopy.MKN Xcopy.MSP Xcopy.MSN Xcopy.MKS
+     Xcopy.MFP Xcopy.MFN Xcopy.MKF Xcopy.MFSP Xcopy.MFSN
+     Xcopy.MFOP Xcopy.MFON Xcopy.MFD Xcopy.MFR Xcopy.MD Xcopy.MOP Xcopy.MON}
 }
 
 # capacitor rows, bottom first: the memory capacitors as quarter units in common centroid
@@ -188,11 +188,12 @@ set cap_units(fmc.CM) 4
 set out build/layout/sample_hold_magic.gds
 set resistor_bar 10.0
 set device_gap 0.6
+set segment_gap 2.0
 set extblock_margin 0.4
 set track_pitch 0.6
 set track_width 0.3
 set supply_width 0.8
-set cap_slot 23.5
+set cap_spacing 2.3
 set cap_row_gap 4.0
 set column_pitch 0.6
 set origin 3.0
@@ -243,8 +244,8 @@ proc device_type {key} {
     return [lindex $device($key) 0]
 }
 
-# place a kit device with its lower left at x y, return its box and the labels the
-# generator put in it; the labels are erased once the layout is drawn
+# place a kit device with its lower left at x y and return its box and the generator's
+# labels, which are erased at the end
 proc place {generator name x y parameters candidates} {
     global placed_cells
     box values [snap $x] [snap $y] [snap $x] [snap $y]
@@ -305,7 +306,7 @@ proc via_stack {x y} {
     via via3 $x $y
 }
 
-# a MOS group: strips carry nets in order, fingers carry gate nets
+# a MOS group with nets on its strips and gate nets on its fingers
 proc mos_group {channel type x y w l nets gates} {
     global instance_count
     set nf [llength $gates]
@@ -449,7 +450,7 @@ proc resistor_end {channel net end x y} {
     }
 }
 
-# one track for each net of a channel from y up, avss lowest and avdd highest; returns the top
+# one track for each net of a channel from y up, avss lowest and avdd highest, returning the top
 proc lay_tracks {channel y} {
     global pins track track_width track_pitch supply_width
     set nets {}
@@ -479,46 +480,58 @@ set placed_cells {}
 set device_bottom 1.3
 set row_y 2.0
 
-# transistor rows, each with its channel of tracks above
+# rows of well segments, each row with its channel of tracks above
 set row_index 0
 foreach row $rows {
     set x $origin
     set y [expr {$row_y + $device_bottom}]
     set top $y
-    set has_pmos 0
+    set segments {}
+    set kind ""
     for {set k 0} {$k < [llength $row]} {incr k} {
         set item [lindex $row $k]
         if {$item eq "dummy"} {
             set next [lindex $row [expr {$k + 1}]]
             if {[lindex $next 0] eq "abba"} {set group $next} else {set group [lindex $row [expr {$k - 1}]]}
             set first [lindex $group 1]
+        } elseif {[lindex $item 0] eq "abba"} {
+            set first [lindex $item 1]
+        } else {
+            set first $item
+        }
+        if {[device_type $first] eq "pmos"} {set item_kind pmos} else {set item_kind nmos}
+        if {$kind eq ""} {
+            set start $x
+        } elseif {$item_kind ne $kind} {
+            lappend segments [list $kind $start $end]
+            set x [expr {$end + $segment_gap}]
+            set start $x
+        }
+        set kind $item_kind
+
+        if {$item eq "dummy"} {
             lassign [device_size $first] w l ng
             set bounds [dummy $row_index [device_type $first] [expr {$w / 2.0}] $l $x $y]
         } elseif {[lindex $item 0] eq "abba"} {
             set bounds [abba $row_index [lindex $item 1] [lindex $item 2] $x $y]
-            set first [lindex $item 1]
         } elseif {[device_type $item] eq "rppd"} {
             set bounds [resistor $row_index $item $x $y]
             set bounds [lreplace $bounds 2 2 [expr {[lindex $bounds 2] + $extblock_margin}]]
-            set first ""
         } else {
             set bounds [mos_device $row_index $item $x $y]
-            set first $item
         }
-        if {$first ne ""} {
-            if {[device_type $first] eq "pmos"} {set has_pmos 1}
-        }
-        set x [expr {[lindex $bounds 2] + $device_gap}]
+        set end [lindex $bounds 2]
+        set x [expr {$end + $device_gap}]
         if {[lindex $bounds 3] > $top} {set top [lindex $bounds 3]}
     }
-    set row_info($row_index) [list $row_y $top [expr {$x - $device_gap}] $has_pmos]
-
+    lappend segments [list $kind $start $end]
+    set row_info($row_index) [list $row_y $top $end $segments]
     set channel_top [lay_tracks $row_index [expr {$top + 0.5}]]
     set row_y [expr {$channel_top + 1.1}]
     incr row_index
 }
 
-# capacitor rows: each unit drops its bottom plate and top plate to the capacitor channel
+# capacitor units dropping both plates to the capacitor channel
 set cap_channel mim
 foreach row $cap_rows {
     foreach key $row {
@@ -529,6 +542,25 @@ foreach row $cap_rows {
 }
 set plate_y [expr {[lay_tracks $cap_channel [expr {$channel_top + 0.9}]] + 3.5}]
 set pins($cap_channel) {}
+
+proc cap_unit {key} {
+    global device cap_units
+    lassign [device_size $key] w l
+    set sub_key [lindex $device($key) 1]
+    if {[info exists cap_units($sub_key)]} {
+        set side [expr {sqrt($cap_units($sub_key))}]
+        return [list [expr {$w / $side}] [expr {$l / $side}]]
+    }
+    return [list $w $l]
+}
+
+set cap_slot 0
+foreach row $cap_rows {
+    foreach key $row {
+        set plate [expr {[lindex [cap_unit $key] 0] + 1.2 + $cap_spacing}]
+        if {$plate > $cap_slot} {set cap_slot $plate}
+    }
+}
 set max_x 0
 set cap_row 0
 foreach row $cap_rows {
@@ -537,13 +569,8 @@ foreach row $cap_rows {
     set bottom_offset [expr {1.0 + 3.6 * $cap_row}]
     set top_offset [expr {$bottom_offset + 2.0}]
     foreach key $row {
-        lassign [device_size $key] w l
-        set sub_key [lindex $device($key) 1]
-        if {[info exists cap_units($sub_key)]} {
-            set side [expr {sqrt($cap_units($sub_key))}]
-            set w [expr {$w / $side}]
-            set l [expr {$l / $side}]
-        }
+        lassign [cap_unit $key] w l
+        if {$top_offset + 1.0 > $w + 1.2} {error "$key: no room for the plate tabs of cap row $cap_row"}
         set x [expr {$origin + $slot * $cap_slot}]
         set name dev[incr instance_count]
         lassign [place cap_cmim $name $x $plate_y [list w $w l $l] {}] bounds labels
@@ -551,13 +578,13 @@ foreach row $cap_rows {
         set ux [lindex $bounds 0]
         set uy [lindex $bounds 1]
 
-        # bottom plate: metal5 tab and via4
+        # bottom plate tab and via4
         set xb [expr {$ux + $bottom_offset}]
         rect metal5 [expr {$xb - 0.5}] [expr {$uy - 1.3}] [expr {$xb + 0.5}] [expr {$uy + 0.3}]
         via via4 $xb [expr {$uy - 0.9}]
         pin $cap_channel $bottom_net drop $xb [expr {$uy - 0.9}]
 
-        # top plate: topmetal1 tab, topvia1 to a metal5 landing and via4
+        # top plate tab, topvia1 and via4
         set xt [expr {$ux + $top_offset}]
         rect metal6 [expr {$xt - 0.82}] [expr {$uy - 2.6}] [expr {$xt + 0.82}] [expr {$uy + 1.6}]
         rect metal5 [expr {$xt - 0.5}] [expr {$uy - 2.9}] [expr {$xt + 0.5}] [expr {$uy - 1.4}]
@@ -586,7 +613,7 @@ foreach channel $channels {
 }
 foreach {index info} [array get row_info] {
     lassign $info y0 y1 x_end
-    if {$x_end + 2.2 > $max_x} {set max_x [expr {$x_end + 2.2}]}
+    if {$x_end + 1.5 > $max_x} {set max_x [expr {$x_end + 1.5}]}
 }
 set column_x [expr {$max_x + 1.0}]
 set column_nets {}
@@ -600,22 +627,28 @@ foreach net [lsort [array names net_channels]] {
 set ring_x2 [expr {$column_x + 1.0}]
 set ring_y2 [expr {$caps_top + 1.5}]
 
-# nwell ties of the pmos rows to avdd at their right ends
+# a tie strip under each segment, in an nwell for pmos, with a stub to its supply track
 foreach index [lsort -integer [array names row_info]] {
-    lassign $row_info($index) y0 y1 x_end has_pmos
-    if {$has_pmos} {
-        rect nwell [expr {$origin - 1.2}] [expr {$y0 - 0.4}] [expr {$x_end + 2.0}] [expr {$y1 + 0.3}]
-        rect nsd [expr {$origin - 0.8}] $y0 [expr {$x_end + 1.6}] [expr {$y0 + 0.5}]
-        rect nsc [expr {$origin - 0.63}] [expr {$y0 + 0.17}] [expr {$x_end + 1.43}] [expr {$y0 + 0.33}]
-        rect metal1 [expr {$origin - 0.7}] [expr {$y0 + 0.1}] [expr {$x_end + 1.5}] [expr {$y0 + 0.4}]
-        set xt [expr {$x_end + 1.2}]
-        via via1 $xt [expr {$y0 + 0.25}]
-        pin $index avdd stub $xt [expr {$y0 + 0.25}]
-        rect metal2 [expr {$xt - 0.1}] [expr {$y0 + 0.1}] [expr {$xt + 0.1}] [expr {$y0 + 0.4}]
-    } else {
-        rect psd 0 $y0 $ring_x2 [expr {$y0 + 0.5}]
-        rect psc 0.17 [expr {$y0 + 0.17}] [expr {$ring_x2 - 0.17}] [expr {$y0 + 0.33}]
-        rect metal1 0.1 [expr {$y0 + 0.1}] [expr {$ring_x2 - 0.1}] [expr {$y0 + 0.4}]
+    lassign $row_info($index) y0 y1 x_end segments
+    foreach segment $segments {
+        lassign $segment kind x1 x2
+        if {$kind eq "pmos"} {
+            rect nwell [expr {$x1 - 0.8}] [expr {$y0 - 0.4}] [expr {$x2 + 0.9}] [expr {$y1 + 0.3}]
+            set diffusion nsd
+            set contact nsc
+            set net avdd
+        } else {
+            set diffusion psd
+            set contact psc
+            set net avss
+        }
+        rect $diffusion [expr {$x1 - 0.4}] $y0 [expr {$x2 + 0.6}] [expr {$y0 + 0.5}]
+        rect $contact [expr {$x1 - 0.23}] [expr {$y0 + 0.17}] [expr {$x2 + 0.43}] [expr {$y0 + 0.33}]
+        rect metal1 [expr {$x1 - 0.3}] [expr {$y0 + 0.1}] [expr {$x2 + 0.5}] [expr {$y0 + 0.4}]
+        set xv [expr {$x2 + 0.35}]
+        via via1 $xv [expr {$y0 + 0.25}]
+        rect metal2 [expr {$xv - 0.1}] [expr {$y0 + 0.05}] [expr {$xv + 0.1}] [expr {$y0 + 0.45}]
+        pin $index $net stub $xv [expr {$y0 + 0.25}]
     }
 }
 
