@@ -2,9 +2,9 @@ import sys
 
 import klayout.db as db
 
-# Magic writes its rppd cells without EXTBlock (111/0), which the kit's decks need to
-# see a resistor, so each cell gets it: its poly grown by 0.18 um (Rppd.d), with
-# gaps under 0.31 um closed (EXTB.b).
+# magic writes its rppd cells without EXTBlock (111/0), and the kit's decks see no resistor
+# without it, so each cell gets its poly grown by 0.18 um (Rppd.d) with gaps under 0.31 um
+# closed (EXTB.b)
 source, target = sys.argv[1], sys.argv[2]
 layout = db.Layout()
 layout.read(source)

@@ -162,7 +162,8 @@ set cell_ports {avdd avss xp xn s sb r rb ib vx vz cpp cpn cmp cmn}
 # floorplan, bottom row first, with matched groups (abba) and their end dummies; each change
 # between pmos and the rest starts a new well segment
 set rows {
-    {Xp.RJ Xn.RJ Xcopy.RFR Xbias.RB Xbias.RF Xbias.RCB Xbias.MCT Xbias.MGR Xbias.MNC Xbias.MTD Xbias.MPS
+    {Xp.RJ Xn.RJ Xcopy.RFR Xbias.RB Xbias.RF Xbias.RCB
+     Xbias.MCT Xbias.MGR Xbias.MNC Xbias.MTD Xbias.MPS
      Xbias.MPC Xbias.MFG Xbias.MFK Xbias.MFC Xbias.MFA Xbias.MB}
     {Xp.MHP Xp.ML Xp.M2 Xp.MFP Xp.MRF Xp.M2C Xp.MLR Xp.M4 Xp.MSP Xp.MDP Xp.MRP
      Xp.MRN Xp.MDN Xp.MSN Xp.M3C Xp.M3 Xp.M5 Xp.MFN Xp.MHN Xp.MZ Xp.MRZ
