@@ -100,6 +100,16 @@ held static) and the loop crossed near 1 GHz, past the mirror poles. A 2 pF MIM 
 phi2, meant to match the pin for S/H-B1, had the same fault. Each X1 node now carries a 2 pF MIM of
 its own, and the probe gives 63 to 82 degrees over the three corners at J - 89 and J + 89 uA.
 
+X at 0.61 V starves the steering switches
+-----------------------------------------
+The first rebuilt cell had an NMOS input pair and held X at 0.61 V, a long-channel diode level
+chosen for the pair's tail and the memory cascode. At ss_cold the NMOS steering switches at that
+level conduct 19 uS for 4 um (against 0.93 mS at 0.42 V), so the dac outputs and the pins were left
+with almost no path: an integrator-1 run without input drifted in common mode by 17 mV a period
+with dac1 toggling, and the dac's PMOS sources delivered 2 uA of their 7. The amplifier now has a
+PMOS pair, vx is 0.38 of avdd (0.43 V at ss_cold), and the memory cascode, which did not fit under
+that X at both corners, was removed.
+
 Integrator 2 reset below its zero state
 ---------------------------------------
 At ss_cold the integrator-2 S/H-B saturated at reset release and never recovered (short whole
@@ -108,12 +118,21 @@ in integrator 2 it ran at a quarter of the density of its memory and reset S/H-A
 its zero-state gate. Every cell now resets to vz, the integrator-1 memory replica at J density,
 which is also the zero-state gate of the quarter-size integrator-2 memory.
 
+Common mode runs away at ss_cold
+--------------------------------
+With the first rebuilt cell, integrator 2 and then integrator 1 drifted in common mode at ss_cold
+until S/H-B saturated (short whole runs, 20 periods). Changing the copy block's reference did not
+stop it; the run of integrator 1 alone with dac1 toggling did, and its cause was the steering
+above. The copy block was changed all the same: it first compared the held-gate copies with a
+PMOS reference current, so its balance point moved with the copies' ratio, which narrow devices
+do not hold. It now compares them with the same copies at vz, so the balance is at J whatever the
+ratio.
+
 Memory cascode bias scaled with ib
 ----------------------------------
 The first memory cascode bias sat a replica cascode on a resistor fed by the S/H's ib. In
 integrator 2 the drop fell to a quarter and put the memory drain near 0.09 V, in triode at
-J2 + 22 uA. The bias block now makes vcas1 and vcas2 from 14 uA each, one replica at the density
-of each integrator's cascode, so both memory drains sit 0.3 to 0.5 V above avss.
+J2 + 22 uA. A bias from the bias block fixed it, and the cascode was later removed (above).
 
 Steering break before make
 --------------------------
