@@ -3,27 +3,27 @@
 array set size {
     fmc.MJ     {22   1    11}
     fmc.RJ     {5.5  20}
-    fmc.MCS    {24   0.3  6}
     fmc.MM     {6    0.5  2}
     fmc.CM     {40   40}
     fmc.MRZ    {1.6  0.4  1}
     fmc.MZ     {2    0.13 1}
     fmc.MHP    {1    0.13 1}
     fmc.MHN    {0.5  0.13 1}
-    fmc.MI     {6    0.3  2}
-    fmc.MR     {6    0.3  2}
-    fmc.MT     {8    1    4}
-    fmc.ML     {1    0.13 1}
-    fmc.M2     {6    0.13 6}
-    fmc.M2C    {6    0.25 6}
+    fmc.MI     {8    0.3  2}
+    fmc.MR     {8    0.3  2}
+    fmc.MT     {4    1    2}
+    fmc.RT     {1    20}
+    fmc.ML     {0.5  0.13 1}
+    fmc.M2     {3    0.13 6}
+    fmc.M2C    {3    0.25 6}
     fmc.MRF    {0.3  8    1}
     fmc.MFN    {0.5  0.13 1}
     fmc.MFP    {0.5  0.13 1}
-    fmc.MLR    {1    0.13 1}
-    fmc.M4     {1    0.13 1}
+    fmc.MLR    {0.5  0.13 1}
+    fmc.M4     {0.5  0.13 1}
     fmc.M5     {0.5  0.13 1}
     fmc.M3     {3    0.13 6}
-    fmc.M3C    {3    0.25 6}
+    fmc.M3C    {6    0.25 6}
     fmc.MSN    {2    0.13 1}
     fmc.MSP    {4    0.13 1}
     fmc.MDN    {1    0.13 1}
@@ -32,110 +32,97 @@ array set size {
     fmc.MRP    {4    0.13 1}
     cmff.MCP   {0.75 0.5  1}
     cmff.MCN   {0.75 0.5  1}
-    cmff.MKP   {3    0.3  1}
-    cmff.MKN   {3    0.3  1}
     cmff.MSP   {0.75 0.5  1}
     cmff.MSN   {0.75 0.5  1}
-    cmff.MKS   {6    0.3  2}
     cmff.MD    {4    1    2}
     cmff.MOP   {2    1    1}
     cmff.MON   {2    1    1}
     cmff.MFP   {0.75 0.5  1}
     cmff.MFN   {0.75 0.5  1}
-    cmff.MKF   {6    0.3  2}
-    cmff.MFR   {4    1    2}
-    cmff.RFR   {1    20}
+    cmff.MRA   {0.75 0.5  1}
+    cmff.MRB   {0.75 0.5  1}
+    cmff.MRD   {4    1    8}
+    cmff.MRM   {3.5  1    7}
     cmff.MFD   {4    1    4}
-    cmff.MFOP  {1    1    1}
-    cmff.MFON  {1    1    1}
+    cmff.MFOP  {2    1    2}
+    cmff.MFON  {2    1    2}
     cmff.MFSP  {1.5  2    1}
     cmff.MFSN  {1.5  2    1}
     xbias.MB   {2    1    1}
     xbias.RB   {0.5  20}
     xbias.MFA  {2    1    1}
     xbias.MFC  {2    1    1}
-    xbias.MFK  {2    1    1}
-    xbias.MFG  {2    1    1}
-    xbias.RF   {2    20}
+    xbias.RF   {1    20}
     xbias.CB   {20   20}
     xbias.MTD  {4    1    2}
     xbias.MPS  {2    1    1}
     xbias.MPC  {0.7  2    1}
-    xbias.MNC  {1    4    1}
+    xbias.MNC  {0.7  6    1}
     xbias.CN   {15   15}
     xbias.CP   {15   15}
     xbias.CC   {15   15}
-    xbias.MCT  {2.2  0.3  1}
-    xbias.RCB  {0.5  56}
-    xbias.MGR  {0.55 0.5  1}
-    xbias.CK   {15   15}
-    xbias.CG   {15   15}
 }
 
 # connections: MOS drain gate source (bodies on avss and avdd), resistor and capacitor ends
-set ports(fmc) {avdd avss x xs g s sb r rb vbp vx vz vgj vbn vcas vbpc vbnc}
+set ports(fmc) {avdd avss x xs g s sb r rb vbp vx vz vbn vbpc vbnc}
 set devices(fmc) {
     MJ   pmos {x vbp nj}
     RJ   rppd {avdd nj}
-    MCS  nmos {x vcas nm}
-    MM   nmos {nm g avss}
+    MM   nmos {x g avss}
     CM   cmim {g nz}
     MRZ  nmos {nz vz avss}
     MZ   nmos {nz hz avss}
     MHP  pmos {hz s avdd}
     MHN  nmos {hz s avss}
-    MI   nmos {g2 xs nt}
-    MR   nmos {g3 vx nt}
-    MT   nmos {nt vbn avss}
-    ML   pmos {g2 g2 avdd}
-    M2   pmos {n2 g2 avdd}
-    M2C  pmos {v1 vbpc n2}
+    MI   pmos {g2 xs nt}
+    MR   pmos {g3 vx nt}
+    MT   pmos {nt vbp nt2}
+    RT   rppd {avdd nt2}
+    ML   nmos {g2 g2 avss}
+    M2   nmos {n2 g2 avss}
+    M2C  nmos {v1 vbnc n2}
     MRF  pmos {v1 avss nrf}
     MFN  nmos {nrf avdd g2}
     MFP  pmos {nrf avss g2}
-    MLR  pmos {g3 g3 avdd}
-    M4   pmos {g4 g3 avdd}
-    M5   nmos {g4 g4 avss}
-    M3   nmos {n3 g4 avss}
-    M3C  nmos {v1 vbnc n3}
+    MLR  nmos {g3 g3 avss}
+    M4   nmos {g4 g3 avss}
+    M5   pmos {g4 g4 avdd}
+    M3   pmos {n3 g4 avdd}
+    M3C  pmos {v1 vbpc n3}
     MSN  nmos {v1 s g}
     MSP  pmos {v1 sb g}
     MDN  nmos {g sb g}
     MDP  pmos {g s g}
-    MRN  nmos {vgj r g}
-    MRP  pmos {vgj rb g}
+    MRN  nmos {vz r g}
+    MRP  pmos {vz rb g}
 }
-set ports(cmff) {avdd avss gp gn cpp cpn vcas vbp vbn cmp cmn}
+set ports(cmff) {avdd avss gp gn cpp cpn vz vbn cmp cmn}
 set devices(cmff) {
-    MCP  nmos {np gp avss}
-    MCN  nmos {nn gn avss}
-    MKP  nmos {cpp vcas np}
-    MKN  nmos {cpn vcas nn}
-    MSP  nmos {ns gp avss}
-    MSN  nmos {ns gn avss}
-    MKS  nmos {dc vcas ns}
+    MCP  nmos {cpp gp avss}
+    MCN  nmos {cpn gn avss}
+    MSP  nmos {dc gp avss}
+    MSN  nmos {dc gn avss}
     MD   pmos {dc dc avdd}
     MOP  pmos {cpp dc avdd}
     MON  pmos {cpn dc avdd}
-    MFP  nmos {nf gp avss}
-    MFN  nmos {nf gn avss}
-    MKF  nmos {fb vcas nf}
-    MFR  pmos {fb vbp nfr}
-    RFR  rppd {avdd nfr}
+    MFP  nmos {fb gp avss}
+    MFN  nmos {fb gn avss}
+    MRA  nmos {fr vz avss}
+    MRB  nmos {fr vz avss}
+    MRD  pmos {fr fr avdd}
+    MRM  pmos {fb fr avdd}
     MFD  pmos {fb fb avdd}
     MFOP pmos {cmp fb avdd}
     MFON pmos {cmn fb avdd}
     MFSP nmos {cmp vbn avss}
     MFSN nmos {cmn vbn avss}
 }
-set ports(xbias) {avdd avss ib vgj vbn vcas vbpc vbnc}
+set ports(xbias) {avdd avss ib vbn vbpc vbnc}
 set devices(xbias) {
     MB   pmos {ib ib nb}
     RB   rppd {avdd nb}
     MFA  pmos {vbn ib nf}
     MFC  pmos {vbnc ib nf}
-    MFK  pmos {vcas ib nf}
-    MFG  pmos {vgj ib nf}
     RF   rppd {avdd nf}
     CB   cmim {avdd ib}
     MTD  nmos {vbn vbn avss}
@@ -145,44 +132,37 @@ set devices(xbias) {
     CN   cmim {vbn avss}
     CP   cmim {avdd vbpc}
     CC   cmim {vbnc avss}
-    MCT  nmos {vcas vcas nct}
-    RCB  rppd {nct avss}
-    MGR  nmos {vgj vgj avss}
-    CK   cmim {vcas avss}
-    CG   cmim {vgj avss}
 }
 set instances {
-    Xbias xbias {avdd avss ib vgj vbn vcas vbpc vbnc}
-    Xp    fmc   {avdd avss xp xp gp s sb r rb ib vx vz vgj vbn vcas vbpc vbnc}
-    Xn    fmc   {avdd avss xn xn gn s sb r rb ib vx vz vgj vbn vcas vbpc vbnc}
-    Xcopy cmff  {avdd avss gp gn cpp cpn vcas ib vbn cmp cmn}
+    Xbias xbias {avdd avss ib vbn vbpc vbnc}
+    Xp    fmc   {avdd avss xp xp gp s sb r rb ib vx vz vbn vbpc vbnc}
+    Xn    fmc   {avdd avss xn xn gn s sb r rb ib vx vz vbn vbpc vbnc}
+    Xcopy cmff  {avdd avss gp gn cpp cpn vz vbn cmp cmn}
 }
 set cell_ports {avdd avss xp xn s sb r rb ib vx vz cpp cpn cmp cmn}
 
 # floorplan, bottom row first, with matched groups (abba) and their end dummies; each change
 # between pmos and the rest starts a new well segment
 set rows {
-    {Xp.RJ Xn.RJ Xcopy.RFR Xbias.RB Xbias.RF Xbias.RCB
-     Xbias.MCT Xbias.MGR Xbias.MNC Xbias.MTD Xbias.MPS
-     Xbias.MPC Xbias.MFG Xbias.MFK Xbias.MFC Xbias.MFA Xbias.MB}
-    {Xp.MHP Xp.ML Xp.M2 Xp.MFP Xp.MRF Xp.M2C Xp.MLR Xp.M4 Xp.MSP Xp.MDP Xp.MRP
-     Xp.MRN Xp.MDN Xp.MSN Xp.M3C Xp.M3 Xp.M5 Xp.MFN Xp.MHN Xp.MZ Xp.MRZ
-     {abba Xp.MI Xp.MR} Xp.MT Xp.MCS Xp.MJ}
-    {Xn.MHP Xn.ML Xn.M2 Xn.MFP Xn.MRF Xn.M2C Xn.MLR Xn.M4 Xn.MSP Xn.MDP Xn.MRP
-     Xn.MRN Xn.MDN Xn.MSN Xn.M3C Xn.M3 Xn.M5 Xn.MFN Xn.MHN Xn.MZ Xn.MRZ
-     {abba Xn.MI Xn.MR} Xn.MT Xn.MCS Xn.MJ}
+    {Xp.RJ Xn.RJ Xp.RT Xn.RT Xbias.RB Xbias.RF Xbias.MNC Xbias.MTD Xbias.MPS
+     Xbias.MPC Xbias.MFC Xbias.MFA Xbias.MB}
+    {Xp.ML Xp.M2 Xp.M2C Xp.MFN Xp.MLR Xp.M4 Xp.MSN Xp.MDN Xp.MRN Xp.MRZ Xp.MZ Xp.MHN
+     Xp.MHP Xp.MRP Xp.MDP Xp.MSP Xp.M3C Xp.M3 Xp.M5 Xp.MFP Xp.MRF
+     {abba Xp.MI Xp.MR} Xp.MT Xp.MJ}
+    {Xn.ML Xn.M2 Xn.M2C Xn.MFN Xn.MLR Xn.M4 Xn.MSN Xn.MDN Xn.MRN Xn.MRZ Xn.MZ Xn.MHN
+     Xn.MHP Xn.MRP Xn.MDP Xn.MSP Xn.M3C Xn.M3 Xn.M5 Xn.MFP Xn.MRF
+     {abba Xn.MI Xn.MR} Xn.MT Xn.MJ}
     {dummy {abba Xp.MM Xn.MM} dummy
-     Xcopy.MCP Xcopy.MKP Xcopy.MCN Xcopy.MKN Xcopy.MSP Xcopy.MSN Xcopy.MKS
-     Xcopy.MFP Xcopy.MFN Xcopy.MKF Xcopy.MFSP Xcopy.MFSN
-     Xcopy.MFOP Xcopy.MFON Xcopy.MFD Xcopy.MFR Xcopy.MD Xcopy.MOP Xcopy.MON}
+     Xcopy.MCP Xcopy.MCN Xcopy.MSP Xcopy.MSN Xcopy.MFP Xcopy.MFN Xcopy.MRA Xcopy.MRB
+     Xcopy.MFSP Xcopy.MFSN
+     Xcopy.MFOP Xcopy.MFON Xcopy.MFD Xcopy.MRM Xcopy.MRD Xcopy.MD Xcopy.MOP Xcopy.MON}
 }
 
 # capacitor rows, bottom first: the memory capacitors as quarter units in common centroid
 set cap_rows {
     {Xp.CM Xn.CM Xn.CM Xp.CM}
     {Xn.CM Xp.CM Xp.CM Xn.CM}
-    {Xbias.CB Xbias.CN Xbias.CP}
-    {Xbias.CC Xbias.CK Xbias.CG}
+    {Xbias.CB Xbias.CN Xbias.CP Xbias.CC}
 }
 set cap_units(fmc.CM) 4
 
