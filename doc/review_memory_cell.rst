@@ -21,6 +21,10 @@ bench of the sign-off (they do not run against the present cells, M11), modulato
 supply-ramp start-up, the corner crossings, mismatch samples, the integrator-2 transient, a
 per-device noise breakdown, and anything on an extracted layout.
 
+The review read the cell of commit eaf2860 (NMOS input pair, X at 0.61 V, memory cascode, a 2 pF
+MIM switched onto integrator-1 X in phi2). The cell was changed after it, partly because of
+these findings, and doc/design_review.rst gives each finding's status against the present cell.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 26 22
