@@ -150,3 +150,144 @@ Second review
        input with its in-band spectrum, so that its total noise equals inband_na.
      - model_sndr
      - model not built, the rule is in its signoff/pending row
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read with short runs of one bench at one corner, and the plan was revised
+to keep a second-generation cell whose amplifier gain is meant to be set by the article's feedback
+resistor. Status refers to the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 9 28 24 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12
+     - The memory ran at gm/ID 12 to 15, which sampled about 55 nA per cell with 6.5 pF.
+     - serious
+     - The memory runs at gm/ID 6.7 at J (0.3 V of overdrive), and every switch on its gate
+       is a transmission gate with half-size dummies.
+     - noise at every corner; sh_transfer with mismatch samples
+     - noise missed (listed); sh_transmission runs on the extracted S/H
+   * - R13
+     - settle_ns returned the window length when the band was never entered.
+     - serious
+     - sh_step reads the held charge against the final value of a window four phases long and
+       prints 1000 when the band is not entered; a test holds a slow tail.
+     - sh_step; tests/test_measure.py
+     - runs at every corner
+   * - R14
+     - The amplifier output could not reach the memory gate at ff_hot.
+     - serious
+     - Cell replaced; the headroom table of doc/design.rst gives the node voltages.
+     - fmc_loop at every corner
+     - rin_ohm missed at ff_hot (listed)
+   * - R15
+     - The crossover spread over 5:1 and the margin fell to 43 degrees at ss_cold.
+     - serious
+     - Both integrator-1 cells close their loops on a 2 pF MIM of their own; the zero
+       resistor follows gm1 over the corners.
+     - fmc_stability at every corner
+     - met at tt, missed by 2 degrees at ss_cold and ff_hot (listed)
+   * - R16
+     - Rf only degenerated the input pair.
+     - serious
+     - Rf sits between drain and gate of M2, driven by the input device. At these node levels
+       it conducts 0.02 to 0.9 uS and the gain comes from the cascodes (doc/design.rst, Rf and
+       its gate).
+     - fmc_loop
+     - placed as required; the gain it should set is listed (rf_gain)
+   * - R17
+     - A 1.3% S/H gain error at ss_cold.
+     - serious
+     - Second-generation cell: the memory's own current is the output.
+     - sh_transmission, dc_corners at ss_cold
+     - see the README
+   * - R18
+     - Block benches stood on ideal vx, vcrf and loads.
+     - serious
+     - Every block bench takes its bias from the bias block through iref's source impedance,
+       its phases from clockgen and its loads from the next stage (benches/fixture.sp).
+     - fmc_loop, sh_step, sh_transfer, dac, quantizer, noise
+     - done
+   * - R19
+     - A whole-circuit run took 20 to 25 CPU-minutes.
+     - serious
+     - chgtol = 1e-13, the resistor divider of the bias block (27 rppd) replaced by two, and
+       overlapping steering phases.
+     - CPU-minutes in the README
+     - a run takes 13 to 18 CPU-minutes; listed
+   * - R20 to R24
+     - Copies of every branch gave no unity gain, cost too much power, turned threshold
+       mismatch into offset and did not fit under the next X.
+     - serious
+     - The memory NMOS delivers its own held current; no copy sits in the integrator path.
+       The integrator-1 copy into integrator 2 and the comparator copy are outside it.
+     - sh_transfer, dc_typical, analog_power
+     - see the README
+
+Review of the rebuilt memory cell
+---------------------------------
+
+doc/review_memory_cell.rst holds the review of the rebuilt cell by a reader who had no part in it.
+It read an intermediate version (NMOS pair, X at 0.61 V, memory cascode). Its findings and their
+status against the present cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Id
+     - Finding
+     - Fix
+     - Status
+   * - M1
+     - The 2 pF behind the steering switch made the loop oscillate.
+     - A fixed 2 pF MIM on each integrator-1 X node.
+     - fixed; fmc_loop has the pins behind their switches
+   * - M2
+     - NMOS steering could not pass the dac and pin currents at ss_cold with X at 0.61 V.
+     - PMOS input pair, vx at 0.38 of avdd.
+     - fixed; dac rows met at tt
+   * - M3
+     - Rf does not set the amplifier gain; removing it lowers Rin.
+     - None this round.
+     - open, listed (rf_gain)
+   * - M4
+     - Phase margin under 60 degrees.
+     - Faster load mirror.
+     - open at ss_cold and ff_hot, listed
+   * - M5
+     - Sampled noise far above the estimate.
+     - None this round.
+     - open, listed
+   * - M6
+     - Common-mode offset of the copy block's feedback.
+     - Reference made of the same copies at vz.
+     - changed; the offset is not measured on its own (listed as cm_state)
+   * - M7
+     - fmc_rin missed.
+     - None beyond the cascode bias.
+     - open, listed
+   * - M8
+     - Memory below saturation at ff_hot.
+     - Memory cascode removed; the memory drain is X.
+     - fixed (doc/design.rst, Levels)
+   * - M9
+     - Dump node 20 to 70 mV from vx.
+     - The regulated dump restored.
+     - pin_swing in the README
+   * - M10
+     - 2.36 mW at tt.
+     - None.
+     - analog_power met
+   * - M11
+     - Benches on old ports.
+     - Benches moved to the present cells.
+     - fixed
