@@ -1,9 +1,7 @@
 bias_startup: the running modulator after a supply ramp, against a run from its working point
 .include spice/sample_hold.spice
 .include spice/steer.spice
-.include spice/sample_hold2.spice
 .include spice/integrator.spice
-.include spice/integrator2.spice
 .include spice/sidsm.spice
 .include benches/fixture.sp
 

@@ -1,6 +1,5 @@
 fmc_loop: feedback memory cell loop gain and input resistance while sampling
 .include spice/sample_hold.spice
-.include spice/sample_hold2.spice
 .include spice/steer.spice
 .include benches/fixture.sp
 
@@ -12,7 +11,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * bias, clocks and the dump
-xbias avdd 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 
@@ -24,29 +23,25 @@ vbiasb ibb ib1b 0
 vsink2a ib2a avdd 0
 vsink2b ib2b avdd 0
 vsinkcmp ibcmp avdd 0
-xcxp xp 0 cap_cmim w=36u l=36u m=1
-xcxn xn 0 cap_cmim w=36u l=36u m=1
-xcellbias avdd 0 iba vbn_a vbpc_a vbnc_a xbias
-xdut avdd 0 xp xs gp s1 s1b ra rab iba vx vz vbn_a vbpc_a vbnc_a fmc
-xpair avdd 0 xn xn gn s1 s1b ra rab iba vx vz vbn_a vbpc_a vbnc_a fmc
-xcopy avdd 0 gp gn dump dump vz vbn_a dump dump cmff
-xshb avdd 0 xp xn s2 s2b s1 s1b ibb vx vz dump dump cmp cmn sample_hold
+xcxp xp 0 cap_cmim w=23u l=23u m=1
+xcxn xn 0 cap_cmim w=23u l=23u m=1
+xcopy avdd 0 gp gn dump dump vcas iba vgj dump dump cmff
 .else
 vbiasa iba ib2a 0
 vbiasb ibb ib2b 0
 vsink1a ib1a avdd 0
 vsink1b ib1b avdd 0
-xcxp xp 0 cap_cmim w=7u l=7u m=1
-xcxn xn 0 cap_cmim w=7u l=7u m=1
-xcellbias avdd 0 iba vbn_a vbpc_a vbnc_a xbias
-xdut avdd 0 xp xs gp s1 s1b ra rab iba vx vz vbn_a vbpc_a vbnc_a fmc2
-xpair avdd 0 xn xn gn s1 s1b ra rab iba vx vz vbn_a vbpc_a vbnc_a fmc2
-xcopy avdd 0 gp gn cpp cpn vz vbn_a dump dump cmff2
+xcopy avdd 0 gp gn cpp cpn vcas iba vgj dump dump cmff
 xcmp avdd 0 dvdd 0 cpn cpp k kb ibcmp vx decision comparator
 cdecision decision 0 5f
-xshb avdd 0 xp xn s2 s2b s1 s1b ibb vx vz dump dump cmp cmn sample_hold2
 .endif
+xcellbias avdd 0 iba vgj vbn_a vcas xbias
+xdut avdd 0 xp xs gp s1 s1b ra rab iba vx vcrf vgj vbn_a vcas fmc
 vinj xs xp dc 0 ac 1
+xpair avdd 0 xn xn gn s1 s1b ra rab iba vx vcrf vgj vbn_a vcas fmc
+xc1 avdd iba cap_cmim w=25.8u l=25.8u m=1
+xc2 vgj 0 cap_cmim w=14.1u l=14.1u m=1
+xshb avdd 0 xp xn s2 s2b s1 s1b ibb vx vcrf dump dump cmp cmn sample_hold
 xcmfp xp dump cmp c1 c1b 0 steer
 xcmfn xn dump cmn c1 c1b 0 steer
 

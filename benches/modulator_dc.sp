@@ -1,9 +1,7 @@
 modulator_dc: the whole modulator at a dc input, 256 bits after reset
 .include spice/sample_hold.spice
 .include spice/steer.spice
-.include spice/sample_hold2.spice
 .include spice/integrator.spice
-.include spice/integrator2.spice
 .include spice/sidsm.spice
 .include benches/fixture.sp
 

@@ -1,7 +1,6 @@
 quantizer: comparator resolve time through the S/H-A2 copy path, with the loop's clocks
 .include spice/sample_hold.spice
 .include spice/steer.spice
-.include spice/sample_hold2.spice
 .include benches/fixture.sp
 
 * rst falls in phi2; the pins change in phi2 after the first decision
@@ -12,7 +11,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * bias, clocks and the dump
-xbias avdd 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 vsink1a ib1a avdd 0
@@ -34,8 +33,8 @@ xpinn xn dump iinn c1 c1b 0 steer
 
 * S/H-A2 with the comparator copy; S/H-B2 on the same X nodes holds X in phi2
 * S/H-B2 is reset while S/H-A2 samples, so that S/H-A2 holds the input alone and not a running sum
-xsha avdd 0 xp xn s1 s1b ra rab ib2a vx vz cpp cpn dump dump sample_hold2
-xshb avdd 0 xp xn s2 s2b s1 s1b ib2b vx vz dump dump cmp cmn sample_hold2
+xsha avdd 0 xp xn s1 s1b ra rab ib2a vx vcrf cpp cpn dump dump sample_hold
+xshb avdd 0 xp xn s2 s2b s1 s1b ib2b vx vcrf dump dump cmp cmn sample_hold
 xcmfp xp dump cmp c1 c1b 0 steer
 xcmfn xn dump cmn c1 c1b 0 steer
 
