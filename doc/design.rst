@@ -4,15 +4,53 @@ Design
 sidsm is a second-order switched-current delta-sigma modulator. Two delaying SI integrators, each
 made of two current-mode sample-and-holds on one pair of X nodes, realise a1 = a2 = 0.5 and
 b1 = b2 = 1 with integrator 2 scaled by 0.25. Full scale is the dac1 current of 28 uA, mirrored
-from the 14 uA that the host feeds into pin iref. This document describes the blocks as built and
-gives the reason for each choice. Figures come from the schematic. Those that name a bench are from
-`signoff sim` runs; the others are from scratch decks that bias one cell from the bias block, with
-its loop broken at the amplifier input.
+from the 14 uA that the host feeds into pin iref. The top level carries the first-cut blocks
+described first. A rebuilt memory cell, designed to the second-generation plan, is described
+after them: it runs at the three corners but misses dc_typical under mismatch, so it is not in the
+top level, and its sources are kept in commit 3410272. Figures come from the schematic.
 
-Feedback memory cell
---------------------
+Blocks in the top level
+-----------------------
 
-The cell (``fmc``) is a second-generation current memory with a local amplifier. In the sampling
+================ ================================================================================
+block            as built
+================ ================================================================================
+fmc              Memory NMOS of 34/0.35 um in 16 fingers, cascoded by 32/0.4 um, fed by a J source
+                 of 176 PMOS units (11 ib, 154 uA in integrator 1) with its rppd degeneration. A
+                 PMOS pair in weak inversion with separate tails senses X against vx; Rf, a triode
+                 PMOS with an always-on TG, joins the two tails. A wide-swing cascoded NMOS mirror
+                 drives the gate through an NMOS switch with a half-size dummy. The memory capacitor
+                 is 6.5 pF in series with a 1.5 kohm rppd zero, shorted in hold.
+xbias            The ib diode (16 units), a memory-finger replica at J/16 for the zero-state level
+                 vgj, and the gate biases of the mirror cascode and the memory cascode.
+cmff             Two-finger copies (1/8) with cascodes for the next integrator or the comparator,
+                 common-mode feed-forward from a one-finger sense pair, and common-mode feedback that
+                 compares the held gates with vgj and injects the difference into X while the other
+                 S/H samples.
+sample_hold      Two fmc, their xbias, the cmff and the bias filter capacitors.
+integrator       S/H-A and S/H-B on one pair of X nodes, with S/H-B's common-mode feedback steered in
+                 phi1.
+dac_unit         1-bit cascoded current DAC: two PMOS sources of 7 uA and one NMOS sink of 14 uA
+                 switched between the outputs.
+dump             A regulator that holds the dump node at vx: a PMOS pair drives an NMOS sink and a
+                 PMOS source through followers.
+comparator       Current comparator: the inputs enter diode-connected NMOS with PMOS bias, a
+                 cross-coupled PMOS latch is reset in phi1 and released at phi2 rise, and a
+                 set-reset output stage drives the register.
+bias             iref mirrors with cascodes for every ib and the dac biases, and vx (10/27 of avdd)
+                 and vcrf from a divider.
+clockgen         Switch phases from phi1, phi2 and rst on dvdd: early-opening sampling phases, the
+                 steering phases c1 and c1b, the comparator reset and the register clock.
+================ ================================================================================
+
+The first circuit's failures and the review that followed are in doc/failures.rst and
+doc/design_review.rst. Its figures over the corners are in the README.
+
+Rebuilt memory cell
+-------------------
+
+In commit 3410272 the cells below replace fmc, cmff and xbias, add fmc2, cmff2, sample_hold2 and
+integrator2, and change bias, dump and clockgen. The cell (``fmc`` there) is a second-generation current memory with a local amplifier. In the sampling
 phase the amplifier holds X at vx and drives the gate of the memory NMOS MM through a transmission
 gate, so the whole sample flows into MM. In the hold phase the gate is held on the memory capacitor
 CM and the drain current of MM is the output. MM's threshold cancels because the same device
@@ -135,8 +173,8 @@ sampled by S/H-A1 and S/H-B1 at tt, an excess F of about 7, and 9.7 nA in band a
 of the specification. The amplifier's input noise reaches the memory through the 2.2 pF on X,
 as a current that rises with frequency up to the loop bandwidth, and it dominates F.
 
-Sample-and-hold and bias
-------------------------
+Rebuilt sample-and-hold and bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A sample-and-hold (``sample_hold``, ``sample_hold2`` for integrator 2) holds two cells, their bias
 (``xbias``) and the copy block (``cmff``, ``cmff2``). xbias mirrors the S/H's ib into the gates of
@@ -152,16 +190,47 @@ The bias block mirrors iref into every ib and the dac biases, divides avdd into 
 (a 0.55/0.5 um NMOS diode at 14 uA, the integrator-1 memory at J density). vz is the reset level
 of every memory gate and the gate of every MRZ.
 
-Dump node
----------
+Rebuilt dump node
+~~~~~~~~~~~~~~~~~
 
 In phi2 the pins, both dacs and the unused copies are steered to the dump node, which a small
 regulator holds at vx: a PMOS pair compares the node with vx and drives an NMOS sink and a PMOS
 source through followers.
 
-Steering
---------
+Rebuilt steering phases
+~~~~~~~~~~~~~~~~~~~~~~~
 
 clockgen drives the steering switches with c1 and c1b from a cross-coupled NAND pair, so that at
 each edge one side closes before the other opens and no pin or dac output is ever left without a
 path.
+
+Status of the rebuilt cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from `signoff sim` runs of the benches on the rebuilt cells (commit
+3410272, schematic) and from the partial sign-off run that was stopped when dc_typical failed.
+
+=================================== =================== ========== ========== ==========
+row                                 figure              tt         ss_cold    ff_hot
+=================================== =================== ========== ========== ==========
+fmc_stability (60 deg min)          phase_margin_deg    61.9       58.1       58.4
+fmc_rin (30 ohm max, own)           rin_ohm             41.5       32.6       116.7
+sh_transmission (0.5% max)          error_pct           0.24
+sh_settling (40 ns max)             settle_ns           39.5
+quantizer_resolve (20 ns max)       resolve_ns          1.39
+noise (6 nA max)                    inband_na           9.67
+dac_full_scale, dac_compliance      fs_error_pct,       0.25,
+                                    compliance_pct      0.095
+analog_power (2.5 mW max)           analog_power_mw     2.36
+dc_corners (0.02 max), +0.25 FS     mean_error          0.0013
+pin_swing (20 mV max, own)          pin_swing_mv        20.6
+=================================== =================== ========== ========== ==========
+
+Under the three mismatch samples of dc_typical at tt the mean error reached 0.134 (dcin = -0.25,
+sample 2), 0.035 (+0.25, sample 1) and 0.015 (-0.25, sample 3), against 0.02. The bit density of
+sample 2 sat 0.0625 low from the first bits on, a static input offset of about 3.5 uA; its source
+was not found in this round. One nominal run (tt, dcin = -0.25) stopped at 1.1 us with a time step
+too small at node phi1. In the sign-off configuration of the S/H, the three mismatch samples of
+sh_transfer gave 2.9 to 10.2% on the schematic. The integrator-1 S/H was drawn in Magic Tcl for
+this cell (110 x 170 um, DRC clean, LVS match, the half-size memory capacitor fault caught by LVS),
+and that layout is kept with the cell in the same commit.

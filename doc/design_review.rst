@@ -156,7 +156,9 @@ Review of the first circuit
 
 The first circuit was read with short runs of one bench at one corner, and the plan was revised
 to keep a second-generation cell whose amplifier gain is meant to be set by the article's feedback
-resistor. Status refers to the sign-off run named in the README.
+resistor. The fixes below were built in the rebuilt cell of commit 3410272, which is not in the top
+level because it misses dc_typical under mismatch (doc/failures.rst); the status says what that
+commit showed, and the top level still carries the first circuit's faults.
 
 .. list-table::
    :header-rows: 1
@@ -174,27 +176,27 @@ resistor. Status refers to the sign-off run named in the README.
      - The memory runs at gm/ID 6.7 at J (0.3 V of overdrive), and every switch on its gate
        is a transmission gate with half-size dummies.
      - noise at every corner; sh_transfer with mismatch samples
-     - noise missed (listed); sh_transmission runs on the extracted S/H
+     - rebuilt cell: 9.7 nA at tt, missed; not in the top level
    * - R13
      - settle_ns returned the window length when the band was never entered.
      - serious
      - sh_step reads the held charge against the final value of a window four phases long and
        prints 1000 when the band is not entered; a test holds a slow tail.
      - sh_step; tests/test_measure.py
-     - runs at every corner
+     - done in the top level; the first-cut cell prints 1000 (listed)
    * - R14
      - The amplifier output could not reach the memory gate at ff_hot.
      - serious
      - Cell replaced; the headroom table of doc/design.rst gives the node voltages.
      - fmc_loop at every corner
-     - rin_ohm missed at ff_hot (listed)
+     - rebuilt cell: 117 ohm at ff_hot; not in the top level
    * - R15
      - The crossover spread over 5:1 and the margin fell to 43 degrees at ss_cold.
      - serious
      - Both integrator-1 cells close their loops on a 2 pF MIM of their own; the zero
        resistor follows gm1 over the corners.
      - fmc_stability at every corner
-     - met at tt, missed by 2 degrees at ss_cold and ff_hot (listed)
+     - rebuilt cell: 61.9 deg at tt, 58.1 and 58.4 at the corners; not in the top level
    * - R16
      - Rf only degenerated the input pair.
      - serious
@@ -202,27 +204,27 @@ resistor. Status refers to the sign-off run named in the README.
        it conducts 0.02 to 0.9 uS and the gain comes from the cascodes (doc/design.rst, Rf and
        its gate).
      - fmc_loop
-     - placed as required; the gain it should set is listed (rf_gain)
+     - rebuilt cell: placed as required, does not set the gain; not in the top level
    * - R17
      - A 1.3% S/H gain error at ss_cold.
      - serious
      - Second-generation cell: the memory's own current is the output.
      - sh_transmission, dc_corners at ss_cold
-     - see the README
+     - rebuilt cell: 0.24% at tt; the first-cut figures are in the README
    * - R18
      - Block benches stood on ideal vx, vcrf and loads.
      - serious
      - Every block bench takes its bias from the bias block through iref's source impedance,
        its phases from clockgen and its loads from the next stage (benches/fixture.sp).
      - fmc_loop, sh_step, sh_transfer, dac, quantizer, noise
-     - done
+     - done in the top level
    * - R19
      - A whole-circuit run took 20 to 25 CPU-minutes.
      - serious
      - chgtol = 1e-13, the resistor divider of the bias block (27 rppd) replaced by two, and
        overlapping steering phases.
      - CPU-minutes in the README
-     - a run takes 13 to 18 CPU-minutes; listed
+     - chgtol is in the top level; the faster rebuilt circuit is not; listed
    * - R20 to R24
      - Copies of every branch gave no unity gain, cost too much power, turned threshold
        mismatch into offset and did not fit under the next X.
@@ -230,14 +232,14 @@ resistor. Status refers to the sign-off run named in the README.
      - The memory NMOS delivers its own held current; no copy sits in the integrator path.
        The integrator-1 copy into integrator 2 and the comparator copy are outside it.
      - sh_transfer, dc_typical, analog_power
-     - see the README
+     - rebuilt cell; dc_typical missed under mismatch, so not in the top level
 
 Review of the rebuilt memory cell
 ---------------------------------
 
 doc/review_memory_cell.rst holds the review of the rebuilt cell by a reader who had no part in it.
 It read an intermediate version (NMOS pair, X at 0.61 V, memory cascode). Its findings and their
-status against the present cell:
+status in the rebuilt cell of commit 3410272, which is not in the top level:
 
 .. list-table::
    :header-rows: 1

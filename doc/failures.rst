@@ -91,6 +91,10 @@ was tried again. The runs keep reltol at 1e-4, where none of the eighteen failed
 
 Rebuilt memory cell: pins behind the steering switches
 ------------------------------------------------------
+This and the entries after it were met while building the rebuilt memory cell, whose sources are in
+commit 3410272 and which is not in the top level (doc/design.rst). Where an entry says "now", it
+means that commit.
+
 The rebuilt cell had 57 to 60 degrees of margin alone, with 2.4 pF on X. In the whole circuit at
 ss_cold S/H-A1 oscillated near 600 MHz from the first periods on, and a period took 930 time
 points instead of 225. The 2 pF of each input pin reaches X1 through a steering NMOS whose
@@ -148,3 +152,20 @@ Copy block of integrator 2 at integrator-1 currents
 With integrator-2 copies at half its memory, every current of its copy block equalled that of
 integrator 1, and the analog power rose to 2.55 mW at tt (short whole run). The copies are now a
 quarter of the integrator-2 memory, and the analog power is 2.42 mW.
+
+Rebuilt cell misses dc_typical under mismatch
+---------------------------------------------
+The rebuilt cell met dc_corners at tt (0.0013 at +0.25 of full scale), but under the three
+mismatch samples of dc_typical it gave mean errors up to 0.134 (dcin = -0.25, sample 2), with the
+bit density offset from the first bits on, and the S/H's own transmission row gave 2.9 to 10.2%
+under its mismatch samples. The source of the offset, about 3.5 uA at the input, was not found.
+Without a memory cascode, the conductance at X turns the offsets between the cells of an
+integrator into held-current errors, and the copy block's reference devices are 0.75 um wide;
+neither accounts for 3.5 uA on its own estimate. Because dc_typical must stay met, the top level
+keeps the first-cut cell, and the rebuilt cell waits for this fault.
+
+Time step too small at phi1
+---------------------------
+One nominal whole-circuit run of the rebuilt cell (tt, dcin = -0.25) stopped at 1.125 us with a time
+step too small at node phi1, the output of the bench's phase driver, with chgtol = 1e-13 and
+reltol = 1e-4. It is the junction overflow of the tool notes at another node. Not mended.
