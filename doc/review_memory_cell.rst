@@ -23,7 +23,7 @@ per-device noise breakdown, and anything on an extracted layout.
 
 The review read the cell of commit eaf2860 (NMOS input pair, X at 0.61 V, memory cascode, a 2 pF
 MIM switched onto integrator-1 X in phi2). The cell was changed after it, partly because of
-these findings, and doc/design_review.rst gives each finding's status against the present cell.
+these findings, and doc/design_review.rst gives each finding's status in the rebuilt cell.
 
 .. list-table::
    :header-rows: 1

@@ -57,11 +57,11 @@ netlists into build/xschem/. The levels above them are hand-written SPICE.
 | steer | spice/steer.spice | NMOS pair that sends a current to a summing node in phi1 and to the dump node otherwise |
 | sidsm | spice/sidsm.spice | top cell: bias, clocks, both integrators, dac1 (four units), dac2 (one unit), dump, comparator, register (sg13g2_dfrbp_1) and DAC drivers |
 
-The sample-and-hold has its own configuration, signoff/sample_hold.toml, which checks its
-layout against build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and
-xbias netlists, without their estimated wire loads (Cw), and simulates the extracted cell.
-`make layout` draws the cell with the Magic script layout/sample_hold.tcl into
-build/layout/sample_hold.gds, and `make layout-png` renders doc/sample_hold_layout.png from it.
+The sample-and-hold has its own configuration, signoff/sample_hold.toml, whose schematic is
+build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and xbias netlists.
+The cell in the top level is not drawn yet. A rebuilt memory cell with its integrator-1 S/H drawn
+in Magic Tcl is kept in commit 3410272 and described in doc/design.rst; it misses dc_typical
+under mismatch, so the top level keeps the first-cut cell.
 
 ## Results
 
@@ -168,7 +168,7 @@ row.
 | scripts/crossings.py, scripts/crossings.toml | the corner crossings and the runner behind `make crossings` |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review and design failures |
+| doc/ | design, design review, the review of the rebuilt memory cell, and design failures |
 
 ## Run time
 
@@ -185,5 +185,6 @@ cores, CI would take about four times as long and would not fit in two hours.
 
 ## Status
 
-Only the modulator is built. The decimator, the model and the sample-and-hold layout are not,
-and they stand in `signoff/pending` with every row that is not met yet.
+The modulator is built with its first-cut memory cell. The rebuilt memory cell, the S/H layout,
+the decimator, the model and the datasheet are not in the top level, and they stand in
+`signoff/pending` with every row that is not met yet.
