@@ -3,14 +3,37 @@ modulator_dc: the whole modulator at a dc input, 256 bits after reset
 .include spice/steer.spice
 .include spice/integrator.spice
 .include spice/sidsm.spice
-.include benches/fixture.sp
 
-.param fs=28u pin_start={dcin*fs}
+.param fs=28u iref_nominal=14u period=97.65625n
 .csparam supply={vdd}
 
 * supplies
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
+
+* input pins: current sources with 10 Mohm and 2 pF
+iinp 0 iinp dc {dcin*fs}
+rinp iinp 0 10meg
+cinp iinp 0 2p
+iinn 0 iinn dc {-dcin*fs}
+rinn iinn 0 10meg
+cinn iinn 0 2p
+
+* reference current with 10 Mohm and 1 pF
+iref 0 iref dc {iref_nominal}
+rref iref 0 10meg
+cref iref 0 1p
+
+* phases and reset through dvdd inverters, 0.2 ns edges
+vphi1b phi1b 0 pulse({dvdd} 0 1n 0.2n 0.2n 46n {period})
+vphi2b phi2b 0 pulse({dvdd} 0 49.8n 0.2n 0.2n 46n {period})
+vrstb rstb 0 pwl(0 0 {5*period-40n} 0 {5*period-39.8n} {dvdd})
+xdrv1n phi1 phi1b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xdrv1p phi1 phi1b dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
+xdrv2n phi2 phi2b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xdrv2p phi2 phi2b dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
+xdrvrn rst rstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xdrvrp rst rstb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 xdut avdd 0 dvdd 0 iinp iinn iref phi1 phi2 rst bs sidsm
 
