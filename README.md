@@ -65,31 +65,39 @@ under mismatch, so the top level keeps the first-cut cell.
 
 ## Results
 
-The figures below come from one `signoff run signoff/sidsm.toml` on a clean clone of commit
-9e8379b, with an empty HOME, as CI runs it. No layout exists yet, so every figure is from the schematic: leaf cells with the kit's junction
-areas and estimated wire loads. Each entry is the worst over the row's inputs (dcin, ramp time)
-at that corner, and at tt also over the three fixed-seed mismatch samples where the row has
-them. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors and capacitors
-wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` are not met yet.
+The top level carries the first-cut memory cell. Every figure is from the schematic: leaf cells
+with the kit's junction areas and estimated wire loads. The modulator_dc, bias_startup and
+quantizer figures come from the `signoff run signoff/sidsm.toml` on a clean clone of commit
+9e8379b (previous round): those decks, the circuit and the options are the same now, so the run is
+the same. The fmc_loop, sh_step, sh_transfer, dac and noise figures come from this round's
+benches, run one at a time with `signoff sim signoff/sidsm.toml BENCH --corner C` on the commit
+that this README belongs to. Each entry is the worst over the row's inputs at that corner, and at
+tt also over the three fixed-seed mismatch samples where the row has them. The corners are tt
+(1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
+85 C, bcs). Rows in `signoff/pending` are not met yet.
 
 | row | bench.figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | dc_typical | modulator_dc.mean_error, 3 mismatch samples | 0.02 max | 0.0138 | | | met |
-| dc_corners | modulator_dc.mean_error | 0.02 max | 0.0008 | 0.0319 | 0.0002 | missed at ss_cold |
+| dc_corners | modulator_dc.mean_error | 0.02 max | 0.0008 | 0.0315 | 0.0002 | missed at ss_cold |
 | analog_power | modulator_dc.analog_power_mw | 2.5 mW max | 1.92 | | | met |
-| sh_transmission | sh_transfer.error_pct (schematic, not yet extracted) | 0.5% max | 0.12 | 1.34 | 0.17 | missed at ss_cold |
-| sh_settling | sh_step.settle_ns (schematic, not yet extracted) | 40 ns max | 45.5 | 45.5 | 45.6 | missed |
+| sh_transmission | sh_transfer.error_pct | 0.5% max | 0.026 | 0.074 | 0.0013 | met on the schematic |
+| sh_settling | sh_step.settle_ns | 40 ns max | 1000 | 1000 | 1000 | missed (the band is never entered) |
 | quantizer_resolve | quantizer.resolve_ns | 20 ns max | 0.86 | 1.07 | 0.79 | met |
-| noise | noise.inband_na | 6 nA max (4 stretch) | 6.84 | 5.42 | 8.11 | missed at tt and ff_hot |
-| fmc_stability | fmc_loop.phase_margin_deg | 60 deg min | 60.8 | 43.1 | 52.1 | missed at ss_cold and ff_hot |
+| noise | noise.inband_na | 6 nA max (4 stretch) | 6.89 | not measured | 8.19 | missed |
+| fmc_stability | fmc_loop.phase_margin_deg | 60 deg min | 65.0 | 54.7 | 52.6 | missed at ss_cold and ff_hot |
 | bias_startup | bias_startup.settle_us, 10 ns and 10 us ramps | 5 us max | 2.28 | 5.87 | 1.70 | missed at ss_cold, 10 us ramp |
-| fmc_rin (own) | fmc_loop.rin_ohm | 30 ohm max | 29.2 | 23.2 | 69.7 | missed at ff_hot |
-| dac_full_scale (own) | dac.fs_error_pct | 1% max | 0.24 | 0.35 | 0.12 | met |
-| dac_compliance (own) | dac.compliance_pct | 0.1% max | 0.092 | 0.080 | 0.097 | met |
+| fmc_rin (own) | fmc_loop.rin_ohm | 30 ohm max | 30.7 | 24.8 | 74.0 | missed at tt and ff_hot |
+| dac_full_scale (own) | dac.fs_error_pct | 1% max | 0.26 | 0.37 | 0.10 | met |
+| dac_compliance (own) | dac.compliance_pct | 0.1% max | 0.101 | 0.088 | 0.104 | missed at tt and ff_hot |
 | pin_swing (own) | modulator_dc.pin_swing_mv | 20 mV max | 38.8 | 91.3 | 105.9 | missed |
 
-The model, decimator and flow rows have no bench yet. At tt and +0.25 of full scale the avdd
-current splits as follows (modulator_dc, schematic, same run):
+sh_transfer also prints the error over integrator 1's +-90 uA: 0.085% at tt, 2.1% at ss_cold and
+0.025% at ff_hot. sh_step reads the held charge on the memory capacitors against the final value
+of a window four phases long; at the end of the phase the first-cut cell is still 0.52% (the
+-20 to +20 uA step), 5.1% (the 48 uA steps) and 15% (integrator 2) from it at tt. At ss_cold the
+noise bench's operating point fails, so that corner has no figure. At tt and +0.25 of full scale
+the avdd current splits as follows (modulator_dc, same run as the table):
 
 | block | avdd current (uA) |
 |---|---|
@@ -105,6 +113,8 @@ The noise figure is an estimate from .noise with kT/C folding: the sampled varia
 and S/H-B1 in their sampling states, times 2 BW/fs, plus the continuous in-band noise that dac1,
 its bias and the pin sources put into the summing node.
 
+The rebuilt memory cell of commit 3410272 and its figures are described in doc/design.rst.
+
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, GNU make,
@@ -114,8 +124,7 @@ Python 3 with its venv module, and `signoff`, the project's sign-off tool, on th
 listed in `signoff/pending`.
 
 The main job runs the whole modulator at the typical corner at +0.25 of full scale and prints
-the bitstream mean (`bit_mean`, 0.2508 in the run above) and the analog power
-(`analog_power_mw`, 1.92):
+the mean error and the analog power (0.0008 and 1.92 mW in the run above):
 
     make run
 
@@ -172,16 +181,13 @@ row.
 
 ## Run time
 
-One whole-circuit run (modulator_dc, 263 periods) took 20 minutes at tt, 21 to 23 minutes at
-ss_cold and 25 minutes at ff_hot, each on one core at full load while eight ran at once (the
-run folders of the sign-off run above). That whole run, `.ci/run` on a clean clone with 8
-cores, took 70 minutes of wall time and 468 CPU-minutes.
-
-An estimate made before the circuit existed put a run at 10 to 12 CPU-minutes and CI at about
-35 minutes on 8 cores. The circuit came out larger (about 500 transistors with the cascoded memory cells and the
-common-mode feedback), and the runs keep reltol at 1e-4: at 1e-3 they took half the time, but
-seven of eighteen whole-circuit runs stopped with a time step too small. On a machine with 2
-cores, CI would take about four times as long and would not fit in two hours.
+One whole-circuit run (modulator_dc, 263 periods) took 20 CPU-minutes at tt, 21 to 23 at ss_cold
+and 25 at ff_hot in the sign-off run of commit 9e8379b, and that run, `.ci/run` on a clean clone
+with 8 cores, took 70 minutes of wall time and 468 CPU-minutes. The short benches of this round
+take 1 to 2 CPU-minutes each at one corner (fmc_loop 50 s, sh_step 81 s, sh_transfer 99 s,
+quantizer 46 s, dac 6 s, noise 25 s at tt), and bias_startup about 14 CPU-minutes. The aim is
+8 CPU-minutes a whole-circuit run and 150 for the whole of `.ci/run`; on a machine with 2 cores
+CI would not fit in two hours, which `signoff/pending` lists (run_time).
 
 ## Status
 
