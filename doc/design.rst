@@ -40,7 +40,9 @@ comparator       Current comparator: the inputs enter diode-connected NMOS with 
 bias             iref mirrors with cascodes for every ib and the dac biases, and vx (10/27 of avdd)
                  and vcrf from a divider.
 clockgen         Switch phases from phi1, phi2 and rst on dvdd: early-opening sampling phases, the
-                 steering phases c1 and c1b, the comparator reset and the register clock.
+                 steering phases c1 and c1b, the comparator reset and the register clock. c1 and
+                 c1b come from a cross-coupled NAND pair, so each closes before the other opens and
+                 no pin or dac output is left open at an edge.
 ================ ================================================================================
 
 The first circuit's failures and the review that followed are in doc/failures.rst and

@@ -169,3 +169,44 @@ Time step too small at phi1
 One nominal whole-circuit run of the rebuilt cell (tt, dcin = -0.25) stopped at 1.125 us with a time
 step too small at node phi1, the output of the bench's phase driver, with chgtol = 1e-13 and
 reltol = 1e-4. It is the junction overflow of the tool notes at another node. Not mended.
+
+First-cut steering phases break before make
+-------------------------------------------
+In the first-cut clockgen c1b was c1 inverted once more, so at each falling edge of c1 both
+steering gates crossed at 0.40 V at ss_cold (scratch whole-circuit run, 8 periods), below the
+threshold of the steering NMOS at the X and dump levels, and the pins and dac outputs were left
+open for about one inverter delay. The top level now takes the cross-coupled NAND pair of the
+rebuilt cell's clockgen, where the lower of c1 and c1b stays above 0.97 V through both edges.
+Scratch runs with the NAND pair and chgtol = 1e-13 at ±0.25 of full scale gave a pin swing of
+47 mV at ff_hot and 36 mV at tt, where the first cut's sign-off run gave up to 106 and 39 mV over
+its three inputs.
+
+Charge tolerance still stops the long runs
+------------------------------------------
+chgtol = 1e-13 makes a whole-circuit run 1.7 to 1.8 times faster (scratch runs of 40 periods at
+the three corners: 163 to 98 s at tt, 170 to 94 s at ss_cold, 197 to 117 s at ff_hot), but the
+long runs still stop with a time step too small, about 1 ns after phi2 rises while the
+comparator decides. The scratch runs of 263 periods gave these results:
+
+=========================================== ================ =================================
+options and circuit                         runs             stopped
+=========================================== ================ =================================
+chgtol = 1e-13                              tt, ff_hot -0.25 both, at 75 and 88 periods
+chgtol = 1e-13, cshunt = 1 fF on every node tt, ss_cold,     tt -0.25 at 80 periods, ss_cold
+                                            ff_hot ±0.25     +0.25 at 104; the other four were
+                                                             ended unfinished
+chgtol = 1e-13, itl4 = 4 or 5               tt, ff_hot -0.25 both, at the same time as without
+chgtol = 3e-14                              tt -0.25         at 21 periods
+chgtol = 1e-13, NAND steering phases        tt, ss_cold,     ss_cold both (177 and 220
+                                            ff_hot ±0.25     periods); tt and ff_hot ran
+chgtol = 1e-13, NAND phases with a two-     ss_cold -0.25,   0 and +0.25 (213 and 150 periods);
+inverter delay in the cross-coupling        0, +0.25         -0.25 was ended unfinished
+same, with 10 fF on k, kb and ck            ss_cold ±0.25    both, one at its operating point
+=========================================== ================ =================================
+
+The failure is the junction overflow of the tool notes. The steering fix above is kept for its own
+sake, and the delay and the extra wire loads were not kept. The runs keep reltol = 1e-4 without
+chgtol. A print step of 5 or 10 ns instead of 2 ns left the CPU time unchanged within 2%, because
+the clock edges set the time points, and one ff_hot run with 10 ns stopped. Merging the 31
+unit segments of the bias divider and the vbcn0 chain into 4 resistors changed the CPU time by
+-4 to +2%, within the spread of the runs, so the divider keeps its units.

@@ -220,51 +220,72 @@ N 2120 830 2120 850 {}
 C {lab_pin.sym} 2120 850 0 1 {name=l103 lab=dvss}
 N 2120 800 2120 830 {}
 T {drives c1 stages} 2140 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MPC1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2420 530 2420 570 {}
-N 2420 570 2420 620 {}
-C {lab_pin.sym} 2420 570 0 0 {name=l105 lab=c1}
-C {lab_pin.sym} 2380 500 0 0 {name=l106 lab=c1n}
-N 2420 470 2420 450 {}
-C {lab_pin.sym} 2420 450 0 1 {name=l107 lab=dvdd}
-N 2420 500 2420 470 {}
-T {250 fF in about 0.3 ns} 2440 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 650 0 0 {name=MNC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 650 0 0 {name=l110 lab=c1n}
-N 2420 680 2420 700 {}
-C {lab_pin.sym} 2420 700 0 1 {name=l111 lab=dvss}
-N 2420 650 2420 680 {}
-T {250 fF in about 0.3 ns} 2440 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 500 0 0 {name=MPCX l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2720 530 2720 570 {}
-N 2720 570 2720 620 {}
-C {lab_pin.sym} 2720 570 0 0 {name=l113 lab=c1x}
-C {lab_pin.sym} 2680 500 0 0 {name=l114 lab=c1n}
-N 2720 470 2720 450 {}
-C {lab_pin.sym} 2720 450 0 1 {name=l115 lab=dvdd}
-N 2720 500 2720 470 {}
-T {predriver for c1b} 2740 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 650 0 0 {name=MNCX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 650 0 0 {name=l118 lab=c1n}
-N 2720 680 2720 700 {}
-C {lab_pin.sym} 2720 700 0 1 {name=l119 lab=dvss}
-N 2720 650 2720 680 {}
-T {predriver for c1b} 2740 720 0 0 0.2 0.2 {}
+T {c1 and c1b overlap at both edges, so a pin or dac output is never left open} 2380 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MPCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 530 0 1 {name=l_MPCPd lab=c1p}
+C {lab_pin.sym} 2380 500 0 0 {name=l_MPCPg lab=c1n}
+C {lab_pin.sym} 2420 470 0 1 {name=l_MPCPs lab=dvdd}
+N 2420 500 2440 500 {}
+C {lab_pin.sym} 2440 500 0 1 {name=l_MPCPb lab=dvdd}
+T {inverts c1n for the c1b gate} 2460 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 650 0 0 {name=MNCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 620 0 1 {name=l_MNCPd lab=c1p}
+C {lab_pin.sym} 2380 650 0 0 {name=l_MNCPg lab=c1n}
+C {lab_pin.sym} 2420 680 0 1 {name=l_MNCPs lab=dvss}
+N 2420 650 2440 650 {}
+C {lab_pin.sym} 2440 650 0 1 {name=l_MNCPb lab=dvss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 500 0 0 {name=MPC1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 530 0 1 {name=l_MPC1d lab=c1}
+C {lab_pin.sym} 2680 500 0 0 {name=l_MPC1g lab=c1n}
+C {lab_pin.sym} 2720 470 0 1 {name=l_MPC1s lab=dvdd}
+N 2720 500 2740 500 {}
+C {lab_pin.sym} 2740 500 0 1 {name=l_MPC1b lab=dvdd}
+T {c1: nand of c1n and c1b, 250 fF in 0.3 ns} 2760 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 650 0 0 {name=MPC1X l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 680 0 1 {name=l_MPC1Xd lab=c1}
+C {lab_pin.sym} 2680 650 0 0 {name=l_MPC1Xg lab=c1b}
+C {lab_pin.sym} 2720 620 0 1 {name=l_MPC1Xs lab=dvdd}
+N 2720 650 2740 650 {}
+C {lab_pin.sym} 2740 650 0 1 {name=l_MPC1Xb lab=dvdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 800 0 0 {name=MNC1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 770 0 1 {name=l_MNC1d lab=c1}
+C {lab_pin.sym} 2680 800 0 0 {name=l_MNC1g lab=c1n}
+C {lab_pin.sym} 2720 830 0 1 {name=l_MNC1s lab=nc1}
+N 2720 800 2740 800 {}
+C {lab_pin.sym} 2740 800 0 1 {name=l_MNC1b lab=dvss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 950 0 0 {name=MNC1X l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 920 0 1 {name=l_MNC1Xd lab=nc1}
+C {lab_pin.sym} 2680 950 0 0 {name=l_MNC1Xg lab=c1b}
+C {lab_pin.sym} 2720 980 0 1 {name=l_MNC1Xs lab=dvss}
+N 2720 950 2740 950 {}
+C {lab_pin.sym} 2740 950 0 1 {name=l_MNC1Xb lab=dvss}
+T {c1 falls only once c1b is high} 2760 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 500 0 0 {name=MPC1B l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 3020 530 3020 570 {}
-N 3020 570 3020 620 {}
-C {lab_pin.sym} 3020 570 0 0 {name=l121 lab=c1b}
-C {lab_pin.sym} 2980 500 0 0 {name=l122 lab=c1x}
-N 3020 470 3020 450 {}
-C {lab_pin.sym} 3020 450 0 1 {name=l123 lab=dvdd}
-N 3020 500 3020 470 {}
-T {250 fF in about 0.3 ns} 3040 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 650 0 0 {name=MNC1B l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 650 0 0 {name=l126 lab=c1x}
-N 3020 680 3020 700 {}
-C {lab_pin.sym} 3020 700 0 1 {name=l127 lab=dvss}
-N 3020 650 3020 680 {}
-T {250 fF in about 0.3 ns} 3040 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 530 0 1 {name=l_MPC1Bd lab=c1b}
+C {lab_pin.sym} 2980 500 0 0 {name=l_MPC1Bg lab=c1p}
+C {lab_pin.sym} 3020 470 0 1 {name=l_MPC1Bs lab=dvdd}
+N 3020 500 3040 500 {}
+C {lab_pin.sym} 3040 500 0 1 {name=l_MPC1Bb lab=dvdd}
+T {c1b: nand of c1p and c1} 3060 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 650 0 0 {name=MPC1BX l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 680 0 1 {name=l_MPC1BXd lab=c1b}
+C {lab_pin.sym} 2980 650 0 0 {name=l_MPC1BXg lab=c1}
+C {lab_pin.sym} 3020 620 0 1 {name=l_MPC1BXs lab=dvdd}
+N 3020 650 3040 650 {}
+C {lab_pin.sym} 3040 650 0 1 {name=l_MPC1BXb lab=dvdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MNC1B l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 1 {name=l_MNC1Bd lab=c1b}
+C {lab_pin.sym} 2980 800 0 0 {name=l_MNC1Bg lab=c1p}
+C {lab_pin.sym} 3020 830 0 1 {name=l_MNC1Bs lab=nc1b}
+N 3020 800 3040 800 {}
+C {lab_pin.sym} 3040 800 0 1 {name=l_MNC1Bb lab=dvss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 950 0 0 {name=MNC1BX l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 920 0 1 {name=l_MNC1BXd lab=nc1b}
+C {lab_pin.sym} 2980 950 0 0 {name=l_MNC1BXg lab=c1}
+C {lab_pin.sym} 3020 980 0 1 {name=l_MNC1BXs lab=dvss}
+N 3020 950 3040 950 {}
+C {lab_pin.sym} 3040 950 0 1 {name=l_MNC1BXb lab=dvss}
+T {c1b falls only once c1 is high} 3060 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1130 20 1170 {}
 N 20 1170 20 1220 {}
