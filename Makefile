@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists run sim test signoff crossings check clean
+.PHONY: all venv netlists layout layout-png run sim test signoff crossings check clean
 
 all: netlists
 
@@ -33,8 +33,27 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
+# the drawn cell drops the leaf cells' wire-load estimates (Cw), which extraction replaces
 build/sample_hold.spice: spice/sample_hold.spice build/xschem/fmc.spice build/xschem/cmff.spice build/xschem/xbias.spice
-	cat $^ > $@
+	sed '/^Cw[0-9]* /d' $^ > $@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sample_hold.gds
+
+# Magic's rppd cells lack EXTBlock, which extblock.py adds
+build/layout/sample_hold.gds: layout/sample_hold.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/sample_hold_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sample_hold.tcl > build/layout/magic.log 2>&1
+	@test -f build/layout/sample_hold_magic.gds || { tail -5 build/layout/magic.log; exit 1; }
+	python3 layout/extblock.py build/layout/sample_hold_magic.gds $@
+
+layout-png: doc/sample_hold_layout.png
+
+doc/sample_hold_layout.png: build/layout/sample_hold.gds layout/sample_hold_png.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/sample_hold_png.py -rd gds=$< -rd png=$@
 
 # the whole modulator at tt and +0.25 of full scale
 run: venv netlists
@@ -52,7 +71,7 @@ crossings: venv netlists
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlists build/sample_hold.spice
+signoff: venv netlists build/sample_hold.spice layout
 	status=0; \
 	signoff run signoff/sidsm.toml || status=1; \
 	signoff run signoff/sample_hold.toml || status=1; \
