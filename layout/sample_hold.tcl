@@ -149,15 +149,15 @@ set instances {
 }
 set cell_ports {avdd avss xp xn s sb r rb ib vx vcrf cpp cpn cmp cmn}
 
-# floorplan, bottom row first: matched groups (abba) with their end dummies, and long
-# devices split into parts of a given finger count; a change of device kind or well net
-# starts a new segment
+# floorplan, bottom row first: matched groups (abba) with their end dummies in a guard
+# ring, and long devices split into parts of a given finger count; a change of device kind
+# or well net starts a new segment
 set rows {
     {Xp.RJ Xn.RJ Xp.RT1 Xp.RT2 Xn.RT1 Xn.RT2 Xcopy.RFT Xcopy.RFSP Xcopy.RFSN
      Xbias.RB Xbias.RG Xbias.RK Xbias.RCF Xp.RZ Xn.RZ}
     {Xbias.MR Xbias.MBN Xbias.MCT Xbias.MCB
      Xbias.MB Xbias.MG Xbias.MK Xbias.MCF Xcopy.MFSP Xcopy.MFSN Xcopy.MFT}
-    {dummy {abba Xp.MM Xn.MM} dummy
+    {{guard dummy {abba Xp.MM Xn.MM} dummy}
      Xcopy.MCP Xcopy.MCN Xcopy.MSP Xcopy.MSN Xcopy.MKP Xcopy.MKN Xcopy.MKS
      Xcopy.MFD Xcopy.MFOP Xcopy.MFON
      Xcopy.MD Xcopy.MOP Xcopy.MON Xcopy.MFP Xcopy.MFN Xcopy.MFR}
@@ -174,11 +174,9 @@ set rows {
 # capacitor rows, bottom first: the memory capacitors in common centroid, each as eight
 # units of the same area, since magic's generator stops at 30 um a side
 set cap_rows {
+    {Xp.CM Xn.CM Xn.CM Xp.CM Xp.CM Xn.CM Xn.CM Xp.CM}
+    {Xn.CM Xp.CM Xp.CM Xn.CM Xn.CM Xp.CM Xp.CM Xn.CM}
     {top.C1 top.C2}
-    {Xp.CM Xn.CM Xn.CM Xp.CM}
-    {Xn.CM Xp.CM Xp.CM Xn.CM}
-    {Xn.CM Xp.CM Xp.CM Xn.CM}
-    {Xp.CM Xn.CM Xn.CM Xp.CM}
 }
 set cap_units(fmc.CM) {8 22 24.75}
 
@@ -187,6 +185,8 @@ set resistor_bar 10.0
 set device_gap 0.6
 set segment_gap 2.0
 set well_gap 4.0
+set guard_width 0.5
+set guard_space 0.6
 set extblock_margin 0.4
 set track_pitch 0.6
 set track_width 0.3
@@ -489,6 +489,18 @@ proc lay_tracks {channel y} {
     return $edge
 }
 
+# substrate ring around a group, on the segment's tie strip and so on avss
+proc guard_ring {x1 y1 x2 y2} {
+    global guard_width
+    set d $guard_width
+    foreach {a b c e} [list $x1 $y1 $x2 [expr {$y1 + $d}]  $x1 [expr {$y2 - $d}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $d}] $y2  [expr {$x2 - $d}] $y1 $x2 $y2] {
+        rect psd $a $b $c $e
+        rect psc [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$e - 0.17}]
+        rect metal1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$e - 0.1}]
+    }
+}
+
 proc dummy {channel type net w l x y} {
     return [mos_group $channel $type $x $y $w $l [list $net $net] [list $net]]
 }
@@ -508,8 +520,34 @@ foreach row $rows {
     set top $y
     set segments {}
     set kind ""
+    set guarded 0
+    set items {}
+    foreach item $row {
+        if {[lindex $item 0] eq "guard"} {
+            lappend items guard_open {*}[lrange $item 1 end] guard_close
+        } else {
+            lappend items $item
+        }
+    }
+    set row $items
     for {set k 0} {$k < [llength $row]} {incr k} {
         set item [lindex $row $k]
+        if {$item eq "guard_open"} {
+            set guard_x1 $x
+            set guard_top $y
+            set guarded 1
+            set x [expr {$x + $guard_width + $guard_space}]
+            continue
+        }
+        if {$item eq "guard_close"} {
+            if {$kind ne {sub avss}} {error "row $row_index: a guard ring holds devices off the substrate"}
+            set end [expr {$end + $guard_space + $guard_width}]
+            guard_ring $guard_x1 $row_y $end [expr {$guard_top + $guard_space + $guard_width}]
+            set top [expr {max($top, $guard_top + $guard_space + $guard_width)}]
+            set x [expr {$end + $device_gap}]
+            set guarded 0
+            continue
+        }
         if {$item eq "dummy"} {
             set next [lindex $row [expr {$k + 1}]]
             if {[lindex $next 0] eq "abba"} {set group $next} else {set group [lindex $row [expr {$k - 1}]]}
@@ -550,6 +588,7 @@ foreach row $rows {
         set end [lindex $bounds 2]
         set x [expr {$end + $device_gap}]
         if {[lindex $bounds 3] > $top} {set top [lindex $bounds 3]}
+        if {$guarded && [lindex $bounds 3] > $guard_top} {set guard_top [lindex $bounds 3]}
     }
     lappend segments [list $kind $start $end]
     set row_info($row_index) [list $row_y $top $end $segments]
@@ -582,16 +621,14 @@ proc cap_unit {key} {
     return [list $w $l]
 }
 
-set cap_slot 0
+set max_x 0
+set cap_row 0
 foreach row $cap_rows {
+    set cap_slot 0
     foreach key $row {
         set plate [expr {[lindex [cap_unit $key] 0] + 1.2 + $cap_spacing}]
         if {$plate > $cap_slot} {set cap_slot $plate}
     }
-}
-set max_x 0
-set cap_row 0
-foreach row $cap_rows {
     set slot 0
     set row_height 0
     set bottom_offset [expr {1.0 + 3.6 * $cap_row}]
