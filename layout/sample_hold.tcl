@@ -1,5 +1,7 @@
 # device sizes as in the schematic: MOS total width, length and fingers, resistors and
 # capacitors width and length (um)
+# the generators round widths to 10 nm, so fingers and resistors of 2.125 um come out
+# 2.13 um wide and those of 0.6875 um 0.69 um wide
 array set size {
     fmc.MM     {34    0.35 16}
     fmc.MCS    {32    0.4  16}
@@ -156,17 +158,17 @@ set rows {
     {Xp.RJ Xn.RJ Xp.RT1 Xp.RT2 Xn.RT1 Xn.RT2 Xcopy.RFT Xcopy.RFSP Xcopy.RFSN
      Xbias.RB Xbias.RG Xbias.RK Xbias.RCF Xp.RZ Xn.RZ}
     {Xbias.MR Xbias.MBN Xbias.MCT Xbias.MCB
-     Xbias.MB Xbias.MG Xbias.MK Xbias.MCF Xcopy.MFSP Xcopy.MFSN Xcopy.MFT}
-    {{guard dummy {abba Xp.MM Xn.MM} dummy}
-     Xcopy.MCP Xcopy.MCN Xcopy.MSP Xcopy.MSN Xcopy.MKP Xcopy.MKN Xcopy.MKS
+     Xbias.MB Xbias.MG Xbias.MK Xbias.MCF Xcopy.MFSP Xcopy.MFSN}
+    {Xcopy.MCP Xcopy.MCN Xcopy.MSP Xcopy.MSN Xcopy.MKP Xcopy.MKN Xcopy.MKS
      Xcopy.MFD Xcopy.MFOP Xcopy.MFON
-     Xcopy.MD Xcopy.MOP Xcopy.MON Xcopy.MFP Xcopy.MFN Xcopy.MFR}
-    {Xp.MCS Xp.MC1 Xp.MN1 Xp.MC2 Xp.MN2 Xp.MS Xp.MSD Xp.MRN Xp.MFN Xp.MZ Xp.MHN
-     Xp.MHP Xp.MRP Xp.MFP Xp.MT1 Xp.MT2 Xp.M1 Xp.MRF Xp.M2}
+     Xcopy.MD Xcopy.MOP Xcopy.MON Xcopy.MFP Xcopy.MFN Xcopy.MFR Xcopy.MFT
+     {guard dummy {abba Xp.MM Xn.MM} dummy} Xp.MCS Xn.MCS}
+    {Xp.MC1 Xp.MN1 Xp.MC2 Xp.MN2 Xp.MS Xp.MSD Xp.MRN Xp.MFN Xp.MZ Xp.MHN
+     Xp.MHP Xp.MRP Xp.MFP Xp.MT1 Xp.MT2 Xp.M2 Xp.MRF Xp.M1}
     {{part Xp.MJ 88}}
     {{part Xp.MJ 88}}
-    {Xn.MCS Xn.MC1 Xn.MN1 Xn.MC2 Xn.MN2 Xn.MS Xn.MSD Xn.MRN Xn.MFN Xn.MZ Xn.MHN
-     Xn.MHP Xn.MRP Xn.MFP Xn.MT1 Xn.MT2 Xn.M1 Xn.MRF Xn.M2}
+    {Xn.MC1 Xn.MN1 Xn.MC2 Xn.MN2 Xn.MS Xn.MSD Xn.MRN Xn.MFN Xn.MZ Xn.MHN
+     Xn.MHP Xn.MRP Xn.MFP Xn.MT1 Xn.MT2 Xn.M2 Xn.MRF Xn.M1}
     {{part Xn.MJ 88}}
     {{part Xn.MJ 88}}
 }
@@ -184,6 +186,8 @@ set out build/layout/sample_hold_magic.gds
 set resistor_bar 10.0
 set device_gap 0.6
 set segment_gap 2.0
+
+# wells on different nets need 1.8 um of pwell between them (NW.b1)
 set well_gap 4.0
 set guard_width 0.5
 set guard_space 0.6
@@ -414,8 +418,7 @@ proc abba {channel first second x y} {
 
 # a resistor as equal bars in series, joined alternately at top and bottom
 proc resistor {channel key x y} {
-    global resistor_bar instance_count
-    global drawn_units
+    global resistor_bar instance_count drawn_units
     lassign [device_size $key] w l
     incr drawn_units($key)
     set l [expr {double($l)}]
@@ -489,6 +492,21 @@ proc lay_tracks {channel y} {
     return $edge
 }
 
+# the device that sets an item's kind: a dummy takes its group's, a ring its first item's
+proc item_first {row k} {
+    set item [lindex $row $k]
+    switch -- [lindex $item 0] {
+        guard_open {return [item_first $row [expr {$k + 1}]]}
+        dummy {
+            set next [lindex $row [expr {$k + 1}]]
+            if {[lindex $next 0] eq "abba"} {return [lindex $next 1]}
+            return [item_first $row [expr {$k - 1}]]
+        }
+        abba - part {return [lindex $item 1]}
+        default {return $item}
+    }
+}
+
 # substrate ring around a group, on the segment's tie strip and so on avss
 proc guard_ring {x1 y1 x2 y2} {
     global guard_width
@@ -532,13 +550,6 @@ foreach row $rows {
     set row $items
     for {set k 0} {$k < [llength $row]} {incr k} {
         set item [lindex $row $k]
-        if {$item eq "guard_open"} {
-            set guard_x1 $x
-            set guard_top $y
-            set guarded 1
-            set x [expr {$x + $guard_width + $guard_space}]
-            continue
-        }
         if {$item eq "guard_close"} {
             if {$kind ne {sub avss}} {error "row $row_index: a guard ring holds devices off the substrate"}
             set end [expr {$end + $guard_space + $guard_width}]
@@ -548,15 +559,7 @@ foreach row $rows {
             set guarded 0
             continue
         }
-        if {$item eq "dummy"} {
-            set next [lindex $row [expr {$k + 1}]]
-            if {[lindex $next 0] eq "abba"} {set group $next} else {set group [lindex $row [expr {$k - 1}]]}
-            set first [lindex $group 1]
-        } elseif {[lindex $item 0] in {abba part}} {
-            set first [lindex $item 1]
-        } else {
-            set first $item
-        }
+        set first [item_first $row $k]
         set item_kind [device_kind $first]
         if {$kind eq ""} {
             set start $x
@@ -570,6 +573,13 @@ foreach row $rows {
             set start $x
         }
         set kind $item_kind
+        if {$item eq "guard_open"} {
+            set guard_x1 $x
+            set guard_top $y
+            set guarded 1
+            set x [expr {$x + $guard_width + $guard_space}]
+            continue
+        }
 
         if {$item eq "dummy"} {
             lassign [device_size $first] w l ng
@@ -683,7 +693,11 @@ foreach {index info} [array get row_info] {
 }
 set column_x [expr {$max_x + 1.0}]
 set column_nets {}
-foreach net [lsort [array names net_channels]] {
+
+# the memory gates' columns are kept apart, each with a supply beside it
+set names [lsort [array names net_channels]]
+set names [concat gp avdd avss gn [lsearch -all -inline -not -regexp $names {^(gp|gn|avdd|avss)$}]]
+foreach net $names {
     if {[llength $net_channels($net)] > 1} {
         lappend column_nets $net
         set column($net) $column_x
@@ -693,7 +707,7 @@ foreach net [lsort [array names net_channels]] {
 set ring_x2 [expr {$column_x + 1.0}]
 set ring_y2 [expr {$caps_top + 1.5}]
 
-# a tie strip under each segment, in an nwell for pmos, with a stub to its supply track
+# a tie strip under each segment, in an nwell for pmos, with a stub to its well net's track
 foreach index [lsort -integer [array names row_info]] {
     lassign $row_info($index) y0 y1 x_end segments
     foreach segment $segments {
