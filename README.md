@@ -58,10 +58,13 @@ netlists into build/xschem/. The levels above them are hand-written SPICE.
 | sidsm | spice/sidsm.spice | top cell: bias, clocks, both integrators, dac1 (four units), dac2 (one unit), dump, comparator, register (sg13g2_dfrbp_1) and DAC drivers |
 
 The sample-and-hold has its own configuration, signoff/sample_hold.toml, whose schematic is
-build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and xbias netlists.
-The cell in the top level is not drawn yet. A rebuilt memory cell with its integrator-1 S/H drawn
-in Magic Tcl is kept in commit 3410272 and described in doc/design.rst; it misses dc_typical
-under mismatch, so the top level keeps the first-cut cell.
+build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and xbias netlists,
+without their wire-load estimates. The cell is drawn in Magic Tcl (layout/sample_hold.tcl,
+`make layout`; `make layout-png` writes doc/sample_hold_layout.png), and that configuration
+judges the drawing with DRC, LVS and the extracted benches; the top level still simulates the
+schematics. A rebuilt memory cell with its integrator-1 S/H drawn in Magic Tcl is kept in commit
+3410272 and described in doc/design.rst; it misses dc_typical under mismatch, so the top level
+keeps the first-cut cell.
 
 ## Results
 
@@ -175,6 +178,7 @@ row.
 | benches/ | one ngspice deck a bench |
 | scripts/measure.py | the figures that the benches' waveforms give (mean error, settling, resolve time, noise, start-up) |
 | scripts/crossings.py, scripts/crossings.toml | the corner crossings and the runner behind `make crossings` |
+| layout/ | the S/H layout script, the EXTBlock step for its resistors and the picture script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design, design review, the review of the rebuilt memory cell, and design failures |
@@ -191,6 +195,6 @@ CI would not fit in two hours, which `signoff/pending` lists (run_time).
 
 ## Status
 
-The modulator is built with its first-cut memory cell. The rebuilt memory cell, the S/H layout,
-the decimator, the model and the datasheet are not in the top level, and they stand in
+The modulator is built with its first-cut memory cell. The rebuilt memory cell, the drawn S/H, the
+decimator, the model and the datasheet are not in the top level, and they stand in
 `signoff/pending` with every row that is not met yet.
