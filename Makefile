@@ -33,9 +33,12 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-# the drawn cell drops the leaf cells' wire-load estimates (Cw), which extraction replaces
 build/sample_hold.spice: spice/sample_hold.spice build/xschem/fmc.spice build/xschem/cmff.spice build/xschem/xbias.spice
-	sed '/^Cw[0-9]* /d' $^ > $@
+	cat $^ > $@
+
+# lvs drops the leaf cells' wire-load estimates (Cw), which extraction replaces
+build/sample_hold_lvs.spice: build/sample_hold.spice
+	sed '/^Cw[0-9]* /d' $< > $@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -71,10 +74,11 @@ crossings: venv netlists
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlists build/sample_hold.spice layout
+signoff: venv netlists build/sample_hold.spice build/sample_hold_lvs.spice layout
 	status=0; \
 	signoff run signoff/sidsm.toml || status=1; \
 	signoff run signoff/sample_hold.toml || status=1; \
+	signoff run signoff/sample_hold_drawn.toml || status=1; \
 	exit $$status
 
 # what CI runs: tests, both sign-off runs, and the list of what is still open

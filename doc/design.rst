@@ -48,6 +48,27 @@ clockgen         Switch phases from phi1, phi2 and rst on dvdd: early-opening sa
 The first circuit's failures and the review that followed are in doc/failures.rst and
 doc/design_review.rst. Its figures over the corners are in the README.
 
+Drawn sample-and-hold
+---------------------
+
+The integrator-1 sample-and-hold of the top level is drawn by layout/sample_hold.tcl, a Magic
+script that places the kit's devices in rows, runs each net along a metal-3 track above its row
+and joins the rows through a band of metal-4 columns. The cell is
+236.7 x 249.1 um (58,981 um2). The memory NMOS of the two cells are interdigitated a b b a,
+eight times, with a dummy at each end, inside an avss guard ring, and each memory cascode sits
+beside them. Each memory capacitor is drawn as eight units of 22 x 24.75 um, because the kit's
+MIM generator stops at 30 um a side, and the units of the two capacitors alternate in two rows
+in common centroid. The J source of 176 fingers is drawn as two halves, and every rppd as 10 um
+bars in series, which LVS merges. An avss ring closes the core, and every port is labelled on
+metal 3 in the top cell.
+
+The schematic that LVS compares is build/sample_hold.spice without the leaf cells' wire-load
+estimates, which the extraction replaces. signoff/sample_hold.toml runs DRC, LVS and the
+capacitance-only extraction, and its planted fault, one memory capacitor drawn at half size
+(tests/faults/memory_cap_half.patch), fails LVS. Magic extracts every finger as a transistor of
+its own, so the extracted cell holds 719 transistors against the schematic's 69, and a bench on
+it runs many times longer.
+
 Rebuilt memory cell
 -------------------
 
@@ -236,3 +257,28 @@ too small at node phi1. In the sign-off configuration of the S/H, the three mism
 sh_transfer gave 2.9 to 10.2% on the schematic. The integrator-1 S/H was drawn in Magic Tcl for
 this cell (110 x 170 um, DRC clean, LVS match, the half-size memory capacitor fault caught by LVS),
 and that layout is kept with the cell in the same commit.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run at the five crossings of scripts/crossings.toml with
+`make crossings`, on the schematic without mismatch, with the circuit of commit 29622b9 (the
+first-cut cell and the overlapping steering phases). Every bench ran at every crossing. The rows
+give the following figures.
+
+================= ======= ========== ========== ========= =============== ==============
+row               limit   ss_hot     ff_hot_low ff_cold   ss_cold_fast_rc ff_hot_slow_rc
+================= ======= ========== ========== ========= =============== ==============
+quantizer_resolve 20 ns   1.05       0.78       0.81      1.02            0.87
+dac_full_scale    1%      0.45       0.016      0.16      0.37            0.098
+dac_compliance    0.1%    **0.58**   **0.34**   0.088     0.088           **0.104**
+fmc_rin           30 ohm  **40.7**   **76.4**   22.5      24.5            **74.4**
+fmc_stability     60 deg  67.2       **55.3**   60.9      **54.7**        62.2
+sh_settling       40 ns   **1000**   **1000**   **1000**  **1000**        **1000**
+sh_transmission   0.5%    0.10       0.025      0.0012    0.052           0.044
+================= ======= ========== ========== ========= =============== ==============
+
+Figures in bold miss their row. They are the rows that the first-cut cell and DAC already miss at
+the main corners, and they stand in signoff/pending. At ss_hot the DAC's compliance is worse
+than at any main corner, and at ff_hot_low it is 0.34%. Both have vx at 0.42 V and 85 C, and the
+cause was not traced further.

@@ -120,7 +120,7 @@ The rebuilt memory cell of commit 3410272 and its figures are described in doc/d
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, GNU make,
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, GNU make,
 Python 3 with its venv module, and `signoff`, the project's sign-off tool, on the PATH.
 `signoff` judges every row of the specification; only a run whose last line is
 `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the rows
@@ -148,7 +148,7 @@ out, and SIMFLAGS passes further options to `signoff sim`, such as `-j 2`):
 `make run` takes about 23 minutes, and the sidsm sign-off run in `make check` about
 70 minutes on 8 cores. The sample-and-hold run took 80 seconds on 2 cores.
 
-The Python packages of `requirements.txt` (numpy, scipy and pytest, from PyPI) are installed
+The Python packages of `requirements.txt` (numpy, scipy, pytest and klayout, from PyPI) are installed
 into a virtual environment, build/venv, which `make venv` creates and every target that needs
 it makes first. The Makefile runs its Python commands with that environment's python. It also
 puts build/venv/bin first on the PATH of its recipes, because signoff runs each bench's
