@@ -210,3 +210,23 @@ chgtol. A print step of 5 or 10 ns instead of 2 ns left the CPU time unchanged w
 the clock edges set the time points, and one ff_hot run with 10 ns stopped. Merging the 31
 unit segments of the bias divider and the vbcn0 chain into 4 resistors changed the CPU time by
 -4 to +2%, within the spread of the runs, so the divider keeps its units.
+
+Drawn S/H loses about 5% of its signal
+--------------------------------------
+With the first drawing of the integrator-1 S/H (commit 10887fa), sh_transfer on the extracted
+cell gave 7.14, 6.20 and 6.38% over the three mismatch samples at tt, where the schematic gives
+0.034 to 0.056%. Every sample lost about 5% of the signal, so the wiring rather than mismatch is
+the suspect: x carried 292 fF against its 10 fF estimate and each memory gate about 300 fF. The
+next drawing moved the memory cascodes beside the memory pair and kept the two gate columns
+apart, which brought x to about 250 fF, nm from 200 to 72 fF and the gate coupling from 79 to
+35 fF by extraction. It was not simulated to the end (next entry), so the cause is still open.
+
+Extracted S/H outlasts a run
+----------------------------
+Magic extracts every finger as a transistor of its own, so the drawn S/H holds 719 transistors
+where the schematic holds 69. One extracted sh_transfer run at tt covered 11 of its 17 input
+levels in 24 CPU-minutes, on course for about 36, and a sign-off run allows 30 minutes a run
+(where several ran at once, the runs on the drawn cell stopped at that limit). The drawing is
+now checked in signoff/sample_hold_drawn.toml (DRC, LVS, extraction and its fault), and the S/H
+rows stay on the schematic until the benches' other cells are drawn and the extracted cell runs
+in time.

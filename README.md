@@ -58,11 +58,12 @@ netlists into build/xschem/. The levels above them are hand-written SPICE.
 | sidsm | spice/sidsm.spice | top cell: bias, clocks, both integrators, dac1 (four units), dac2 (one unit), dump, comparator, register (sg13g2_dfrbp_1) and DAC drivers |
 
 The sample-and-hold has its own configuration, signoff/sample_hold.toml, whose schematic is
-build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and xbias netlists,
-without their wire-load estimates. The cell is drawn in Magic Tcl (layout/sample_hold.tcl,
-`make layout`; `make layout-png` writes doc/sample_hold_layout.png), and that configuration
-judges the drawing with DRC, LVS and the extracted benches; the top level still simulates the
-schematics. A rebuilt memory cell with its integrator-1 S/H drawn in Magic Tcl is kept in commit
+build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and xbias netlists.
+The cell is drawn in Magic Tcl (layout/sample_hold.tcl, `make layout`; `make layout-png` writes
+doc/sample_hold_layout.png). signoff/sample_hold_drawn.toml judges the drawing with DRC, LVS
+against the same netlist without its wire-load estimates, the extraction and the half-size
+memory capacitor fault. The S/H rows stay on the schematic in signoff/sample_hold.toml, and the
+top level still simulates the schematics (see `signoff/pending`, sample_hold_drawn:spec). A rebuilt memory cell with its integrator-1 S/H drawn in Magic Tcl is kept in commit
 3410272 and described in doc/design.rst; it misses dc_typical under mismatch, so the top level
 keeps the first-cut cell.
 
@@ -134,12 +135,12 @@ the mean error and the analog power (0.0008 and 1.92 mW in the run above):
 It also judges the rows that the run measures, and exits non-zero while one of them is
 missed (pin_swing today).
 
-The tests, as CI runs them, are the pytest tests of the scripts, the whole sign-off run of
-sidsm and that of the sample-and-hold, and the list of open items:
+The tests, as CI runs them, are the pytest tests of the scripts, the whole sign-off runs of
+sidsm, of the sample-and-hold and of its drawing, and the list of open items:
 
     make check
 
-Both sign-off runs go ahead when the first fails, and the command exits non-zero when either
+Each sign-off run goes ahead when an earlier one fails, and the command exits non-zero when any
 fails. While a block is being worked on, one bench runs at one corner (tt when CORNER is left
 out, and SIMFLAGS passes further options to `signoff sim`, such as `-j 2`):
 
