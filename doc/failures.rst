@@ -179,7 +179,8 @@ open for about one inverter delay. The top level now takes the cross-coupled NAN
 rebuilt cell's clockgen, where the lower of c1 and c1b stays above 0.97 V through both edges.
 Scratch runs with the NAND pair and chgtol = 1e-13 at ±0.25 of full scale gave a pin swing of
 47 mV at ff_hot and 36 mV at tt, where the first cut's sign-off run gave up to 106 and 39 mV over
-its three inputs.
+its three inputs. The sign-off run of commit 8143e6a, without chgtol, gave 104 mV at ff_hot and
+36 mV at tt, so the drop at ff_hot came with the charge tolerance, not with the phases.
 
 Charge tolerance still stops the long runs
 ------------------------------------------

@@ -69,32 +69,30 @@ keeps the first-cut cell.
 
 ## Results
 
-The top level carries the first-cut memory cell. Every figure is from the schematic: leaf cells
-with the kit's junction areas and estimated wire loads. The modulator_dc, bias_startup and
-quantizer figures come from the `signoff run signoff/sidsm.toml` on a clean clone of commit
-9e8379b (previous round): those decks, the circuit and the options are the same now, so the run is
-the same. The fmc_loop, sh_step, sh_transfer, dac and noise figures come from this round's
-benches, run one at a time with `signoff sim signoff/sidsm.toml BENCH --corner C` on the commit
-that this README belongs to. Each entry is the worst over the row's inputs at that corner, and at
-tt also over the three fixed-seed mismatch samples where the row has them. The corners are tt
-(1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
-85 C, bcs). Rows in `signoff/pending` are not met yet.
+The top level carries the first-cut memory cell with the overlapping steering phases. Every
+figure is from the schematic: leaf cells with the kit's junction areas and estimated wire loads.
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit 8143e6a, except
+noise, whose row has no value because its ss_cold run fails, so its tt and ff_hot figures come
+from `signoff sim signoff/sidsm.toml noise` on the same circuit. Each entry is the worst over
+the row's inputs at that corner, and at tt also over the three fixed-seed mismatch samples where
+the row has them. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors and
+capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` are not met yet.
 
 | row | bench.figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dc_typical | modulator_dc.mean_error, 3 mismatch samples | 0.02 max | 0.0138 | | | met |
-| dc_corners | modulator_dc.mean_error | 0.02 max | 0.0008 | 0.0315 | 0.0002 | missed at ss_cold |
+| dc_typical | modulator_dc.mean_error, 3 mismatch samples | 0.02 max | 0.0042 | | | met |
+| dc_corners | modulator_dc.mean_error | 0.02 max | 0.0008 | 0.0315 | 0.0005 | missed at ss_cold |
 | analog_power | modulator_dc.analog_power_mw | 2.5 mW max | 1.92 | | | met |
-| sh_transmission | sh_transfer.error_pct | 0.5% max | 0.026 | 0.074 | 0.0013 | met on the schematic |
+| sh_transmission | sh_transfer.error_pct | 0.5% max | 0.025 | 0.074 | 0.0013 | met on the schematic |
 | sh_settling | sh_step.settle_ns | 40 ns max | 1000 | 1000 | 1000 | missed (the band is never entered) |
 | quantizer_resolve | quantizer.resolve_ns | 20 ns max | 0.86 | 1.07 | 0.79 | met |
-| noise | noise.inband_na | 6 nA max (4 stretch) | 6.89 | not measured | 8.19 | missed |
+| noise | noise.inband_na | 6 nA max (4 stretch) | 6.90 | not measured | 8.18 | missed |
 | fmc_stability | fmc_loop.phase_margin_deg | 60 deg min | 65.0 | 54.7 | 52.6 | missed at ss_cold and ff_hot |
 | bias_startup | bias_startup.settle_us, 10 ns and 10 us ramps | 5 us max | 2.28 | 5.87 | 1.70 | missed at ss_cold, 10 us ramp |
 | fmc_rin (own) | fmc_loop.rin_ohm | 30 ohm max | 30.7 | 24.8 | 74.0 | missed at tt and ff_hot |
 | dac_full_scale (own) | dac.fs_error_pct | 1% max | 0.26 | 0.37 | 0.10 | met |
 | dac_compliance (own) | dac.compliance_pct | 0.1% max | 0.101 | 0.088 | 0.104 | missed at tt and ff_hot |
-| pin_swing (own) | modulator_dc.pin_swing_mv | 20 mV max | 38.8 | 91.3 | 105.9 | missed |
+| pin_swing (own) | modulator_dc.pin_swing_mv | 20 mV max | 35.8 | 90.6 | 104.0 | missed |
 
 sh_transfer also prints the error over integrator 1's +-90 uA: 0.085% at tt, 2.1% at ss_cold and
 0.025% at ff_hot. sh_step reads the held charge on the memory capacitors against the final value
@@ -146,8 +144,8 @@ out, and SIMFLAGS passes further options to `signoff sim`, such as `-j 2`):
 
     make sim BENCH=quantizer CORNER=ss_cold
 
-`make run` takes about 23 minutes, and the sidsm sign-off run in `make check` about
-70 minutes on 8 cores. The sample-and-hold run took 80 seconds on 2 cores.
+`make run` takes about 23 minutes, and the sign-off runs in `make check` about 87 minutes on
+8 cores.
 
 The Python packages of `requirements.txt` (numpy, scipy, pytest and klayout, from PyPI) are installed
 into a virtual environment, build/venv, which `make venv` creates and every target that needs
@@ -186,13 +184,14 @@ row.
 
 ## Run time
 
-One whole-circuit run (modulator_dc, 263 periods) took 20 CPU-minutes at tt, 21 to 23 at ss_cold
-and 25 at ff_hot in the sign-off run of commit 9e8379b, and that run, `.ci/run` on a clean clone
-with 8 cores, took 70 minutes of wall time and 468 CPU-minutes. The short benches of this round
-take 1 to 2 CPU-minutes each at one corner (fmc_loop 50 s, sh_step 81 s, sh_transfer 99 s,
-quantizer 46 s, dac 6 s, noise 25 s at tt), and bias_startup about 14 CPU-minutes. The aim is
-8 CPU-minutes a whole-circuit run and 150 for the whole of `.ci/run`; on a machine with 2 cores
-CI would not fit in two hours, which `signoff/pending` lists (run_time).
+`.ci/run` on a clean clone of commit 8143e6a with 8 cores took 87 minutes of wall time and
+579 CPU-minutes, nearly all of it in the sidsm sign-off run (83 minutes). A whole-circuit run
+(modulator_dc, 263 periods) took up to about 31 CPU-minutes in that run (ff_hot, +0.25 of full
+scale), where several ran at once, and 20 to 25 in the previous round. The short benches take 1 to 2 CPU-minutes each
+at one corner, bias_startup about 14 a case, the sample-and-hold run 2.3 minutes of wall time and
+the drawn cell's checks under a minute. The aim is 8 CPU-minutes a whole-circuit run and 150 for
+the whole of `.ci/run`; on a machine with 2 cores CI would not fit in two hours, which
+`signoff/pending` lists (run_time), with the attempts at a faster run in doc/failures.rst.
 
 ## Status
 
