@@ -81,7 +81,7 @@ signoff: venv netlists build/sample_hold.spice build/sample_hold_lvs.spice layou
 	signoff run signoff/sample_hold_drawn.toml || status=1; \
 	exit $$status
 
-# what CI runs: tests, both sign-off runs, and the list of what is still open
+# what CI runs: tests, the three sign-off runs, and the list of what is still open
 check: test
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	  echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
