@@ -88,3 +88,10 @@ check: test
 
 clean:
 	rm -rf build
+
+.PHONY: plots
+
+# datasheet plots in doc/; the spectrum needs the model_sndr bench and fails plainly until it exists
+plots: venv netlists
+	$(PYTHON) scripts/plots.py transfer doc/sh_transfer_error.png
+	$(PYTHON) scripts/plots.py spectrum doc/model_spectrum.png
