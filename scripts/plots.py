@@ -108,13 +108,13 @@ def plot_transfer(curves, output):
     figure, axes = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
     limit_na = ROW_LIMIT_PCT / 100 * ROW_RANGE_UA * 1e3
     axes.axvspan(-ROW_RANGE_UA, ROW_RANGE_UA, color="0.92", zorder=0)
-    axes.axhline(limit_na, color="0.4", linestyle="--", linewidth=1)
-    axes.text(0, limit_na * 1.15, f"sh_transmission limit, ±{ROW_RANGE_UA:g} uA",
+    axes.hlines(limit_na, -ROW_RANGE_UA, ROW_RANGE_UA, color="0.4", linestyle="--", linewidth=1)
+    axes.text(0, limit_na * 1.15, "sh_transmission limit",
               ha="center", va="bottom", fontsize=8, color="0.3")
     for corner, (currents, errors) in curves.items():
         shown = errors > 0
         axes.semilogy(currents[shown], errors[shown], marker="o", markersize=3, label=corner)
-    axes.set_xlabel("input current i_in (uA)")
+    axes.set_xlabel("input current i_in (µA)")
     axes.set_ylabel("abs(i_out + i_in) (nA)")
     axes.set_title("integrator-1 S/H transfer error, schematic", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
