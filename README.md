@@ -10,6 +10,8 @@ devices. Its memory cells are feedback memory cells: a local amplifier with a tr
 feedback resistor holds each cell's input node at the virtual-ground level vx, so that the whole
 sample flows into the memory transistor.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual of the IP.
+
 ```
             iinp/iinn (i, -i)      dac1 (4 units, ±28 uA)     dac2 (1 unit, ±7 uA)
                  |  phi1                 |  phi1                    |  phi1
@@ -144,10 +146,19 @@ out, and SIMFLAGS passes further options to `signoff sim`, such as `-j 2`):
 
     make sim BENCH=quantizer CORNER=ss_cold
 
+The datasheet's plots are made from runs:
+
+    make plots
+
+runs sh_transfer at tt, ss_cold and ff_hot, one after the other (about 2 CPU-minutes each), and
+draws the S/H transfer error into doc/sh_transfer_error.png. It then runs model_sndr at tt and
+draws the model's output spectrum into doc/model_spectrum.png from its decimated words, and fails
+while that bench does not exist.
+
 `make run` takes about 23 minutes, and the sign-off runs in `make check` about 87 minutes on
 8 cores.
 
-The Python packages of `requirements.txt` (numpy, scipy, pytest and klayout, from PyPI) are installed
+The Python packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib, from PyPI) are installed
 into a virtual environment, build/venv, which `make venv` creates and every target that needs
 it makes first. The Makefile runs its Python commands with that environment's python. It also
 puts build/venv/bin first on the PATH of its recipes, because signoff runs each bench's
