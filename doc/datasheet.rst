@@ -216,8 +216,8 @@ Notes on the table:
   extracted cell holds 719 transistors (one a finger) against the schematic's 69, and an
   extracted sh_transfer run at tt was on course for about 36 CPU-minutes against the 30 that a
   run may take. The one extracted run that finished, on the layout of commit 10887fa, gave 6.2 to
-  7.1% at tt over three mismatch samples, a loss of about 5% of the signal that the wiring on
-  the X node is suspected of. The later layout has not been simulated.
+  7.1% at tt over three mismatch samples. Every sample lost about 5% of the signal, and the
+  wiring on the X node is the suspect. The later layout has not been simulated.
 - The model and decimator rows have no bench in commit 8143e6a. Every row that is not met stands
   in signoff/pending with its reason.
 

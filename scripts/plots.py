@@ -27,6 +27,7 @@ ROW_LIMIT_PCT = 0.5
 ROW_LEVELS = 9
 
 WORD_FULL_SCALE = 2**21
+WORDS_NAME = "words.txt"
 SETTLING_WORDS = 64
 SPECTRUM_WORDS = 8192
 OUTPUT_RATE_HZ = 10.24e6 / 128
@@ -188,7 +189,7 @@ def plot_spectrum(frequencies, level_db, output):
 
 
 def model_spectrum(output, run):
-    words_file = RUNS / "sidsm.sim.model_sndr" / "spec" / "model_sndr" / "tt" / "words.txt"
+    words_file = RUNS / "sidsm.sim.model_sndr" / "spec" / "model_sndr" / "tt" / WORDS_NAME
     if run:
         run_bench("model_sndr", "tt")
     if not words_file.exists():
