@@ -203,7 +203,7 @@ Notes on the table:
 
 - The noise row has no value in that run as a whole, because the noise bench's operating point
   fails at ss_cold (transient operating point, time step too small). Its tt and ff_hot figures
-  are the ones that the same run's noise runs printed. Noise is an estimate from .noise with
+  are those that the run's own noise runs printed at those corners. Noise is an estimate from .noise with
   kT/C folding, because ngspice has no periodic noise analysis and its devices are silent in
   transient.
 - sh_settling prints 1000 when the held charge never enters the 0.1% band within its phase. At
@@ -264,13 +264,13 @@ S/H transfer error
 
 The plot shows abs(i_out + i_in) of the integrator-1 S/H over integrator 1's range at the three
 corners. The shaded band is the ±20 uA of the sh_transmission row, whose limit of 0.5% is 100 nA.
-Zero input has zero error by construction and is not drawn on the logarithmic axis. The figures
+Without mismatch zero input gives zero error, which the logarithmic axis does not show. The figures
 come from ``signoff sim signoff/sidsm.toml sh_transfer --samples 0`` at tt, ss_cold and ff_hot on
 the schematic, on a circuit unchanged since commit 8143e6a, and ``make plots`` makes the run and
 the picture (scripts/plots.py). Over the ±90 uA of integrator 1 the error reaches 0.086% at tt,
-2.2% at ss_cold and 0.025% at ff_hot. At ss_cold the cell takes no more than about 65 uA: the
-levels of ±67.5 and ±90 uA at the pins both sample 65 uA, with 0.38 and 2.0 uA of error, although
-integrator 1's state can reach about ±90 uA in the loop.
+2.2% at ss_cold and 0.025% at ff_hot. At ss_cold the cell takes no more than about 65 uA. The
+pin levels of ±67.5 and ±90 uA both sample 65 uA there, with 0.38 and 2.0 uA of error, although
+integrator 1's state reaches about ±90 uA in the loop with a 0.71 FS sine at its input.
 
 ``make plots`` also draws the model's output spectrum at tt (doc/model_spectrum.png) from the
 decimated words of the model_sndr run. That bench does not exist yet, so the target stops there
