@@ -312,20 +312,19 @@ II.D). Here each dac_unit holds two cascoded PMOS sources of 7 uA, one on each o
 cascoded NMOS sink of 14 uA that a pair of NMOS switches puts on one output or the other, so each
 output gives ±7 uA. dac1 is four units and dac2 one. Because the outputs sit at vx, the sink
 stack (switch, cascode and sink) must fit under vx, and the PMOS sources and their cascodes in
-avdd - vx. The sink stack needs about 0.39 V, more than the 0.25 V that was planned. Full scale holds within 0.37% of 2 iref at every corner, but the output
-current moves by 0.101% at tt and 0.104% at ff_hot for ±50 mV at the output, just over the own
-row dac_compliance.
+avdd - vx. The sink stack needs about 0.39 V, more than the 0.25 V that was planned. Full scale
+holds within 0.37% of 2 iref at every corner, but the output current moves by 0.101% at tt and
+0.104% at ff_hot for ±50 mV at the output, just over the own row dac_compliance.
 
 Memory cell
 ~~~~~~~~~~~
 
-In the original cell (Section II.B, equations 11 to 18) the input current enters the memory
-transistor's node directly, and the input resistance is lowered below the 1/(2 gm1) of the
-traditional cell by the gain A of a local stage. An input resistance near 1/(2 gm1)
-moves the memory drain between sample and hold and gives a transmission error of 3 to 5% a
-sample-and-hold. The cell here holds its input node at a fixed level instead: a PMOS input pair
-in weak inversion, with separate tails, compares X with vx, and a wide-swing cascoded NMOS mirror
-drives the memory gate through an NMOS switch with a half-size dummy. The memory NMOS (34/0.35 um
+In the original cell (Section II.B, equations 11 to 18) the voltage gain A of a local stage
+lowers the input resistance below the 1/(2 gm1) of the traditional cell, but the input node
+still moves with the signal. An input resistance near 1/(2 gm1) moves the memory drain between
+sample and hold and gives a transmission error of 3 to 5% a sample-and-hold. The cell here holds
+its input node at a fixed level instead. A PMOS input pair in weak inversion, with separate
+tails, compares X with vx, and a wide-swing cascoded NMOS mirror drives the memory gate through an NMOS switch with a half-size dummy. The memory NMOS (34/0.35 um
 in 16 fingers) is cascoded (32/0.4 um), so that offsets between the two cells on one X node turn
 into small held-current errors. The memory capacitor is 6.5 pF in series with a 1.5 kohm rppd
 zero, which is shorted in hold. The cell's input resistance is 24.8 to 74.0 ohm over the corners
@@ -344,21 +343,21 @@ Feedback resistor
 The original realises Rf between the drain and gate of M2 as a triode PMOS in series with a
 transmission gate, because a triode PMOS alone moved the transmission error from 0.0 to 9.8%
 over -40 to 80 C, and the transmission gate in series brought that to 0.34% (Section II.C,
-Fig. 7). The cell here keeps that element: Rf is a triode PMOS (8/0.13 um, gate at vcrf from the
+Fig. 7). The cell here keeps that element. Rf is a triode PMOS (8/0.13 um, gate at vcrf from the
 bias block) in series with an always-on transmission gate (2/0.13 um NMOS, 4/0.13 um PMOS). It
 joins the two tails of the input pair, so it sets the pair's degeneration rather than the gain of
-a drain-to-gate stage. At the 0.4 to 0.7 V node levels of a 1.2 V cell one device of a
-transmission gate can be nearly off at a corner, so the gate must be a small part of Rf at its
+a drain-to-gate stage. At the node levels of a 1.2 V cell one device of a transmission gate can
+be nearly off at a corner, so the gate must be a small part of Rf at its
 weakest corner. fmc_loop does not print gm2 Rf or the amplifier's gain, so how far Rf holds the
 gain over temperature is not measured.
 
 A rebuilt cell that places Rf between the drain and gate of M2 as in equations 19 and 20 is kept
-in commit 3410272 and described in the design notes. There Rf conducts only 0.02 to 0.9 uS at its
+in commit 3410272 and described in Design, section Rebuilt memory cell. There Rf conducts only 0.02 to 0.9 uS at its
 node levels, so the amplifier's gain comes from its cascodes and not from gm2 Rf, and that cell
 misses dc_typical under mismatch, so it is not in the top level.
 
-Not in this release
-~~~~~~~~~~~~~~~~~~~
+Not included
+~~~~~~~~~~~~
 
 The second stage of the original and its digital noise-cancellation circuit (Section III) are
 not part of sidsm. The drawn sample-and-hold is not yet in the top level, whose whole-circuit runs
