@@ -91,7 +91,7 @@ clean:
 
 .PHONY: plots
 
-# datasheet plots in doc/; the spectrum needs the model_sndr bench and fails plainly until it exists
+# datasheet plots in doc/, and the spectrum fails until the model_sndr bench exists
 plots: venv netlists
 	$(PYTHON) scripts/plots.py transfer doc/sh_transfer_error.png
 	$(PYTHON) scripts/plots.py spectrum doc/model_spectrum.png
