@@ -1,0 +1,2 @@
+* typical header of a test case
+.param vdd=1.2
