@@ -215,8 +215,8 @@ unit segments of the bias divider and the vbcn0 chain into 4 resistors changed t
 Drawn S/H loses about 5% of its signal
 --------------------------------------
 With the first drawing of the integrator-1 S/H (commit 10887fa), sh_transfer on the extracted
-cell gave 7.14, 6.20 and 6.38% over the three mismatch samples at tt, where the schematic gives
-0.034 to 0.056%. Every sample lost about 5% of the signal, so the wiring rather than mismatch is
+cell gave 7.14, 6.20 and 6.38% over the three mismatch samples at tt, where the schematic gave
+0.034 to 0.056% (signoff sim on the circuit of commit dcf1e16). Every sample lost about 5% of the signal, so the wiring rather than mismatch is
 the suspect: x carried 292 fF against its 10 fF estimate and each memory gate about 300 fF. The
 next drawing moved the memory cascodes beside the memory pair and kept the two gate columns
 apart, which brought x to about 250 fF, nm from 200 to 72 fF and the gate coupling from 79 to

@@ -73,9 +73,9 @@ keeps the first-cut cell.
 
 The top level carries the first-cut memory cell with the overlapping steering phases. Every
 figure is from the schematic: leaf cells with the kit's junction areas and estimated wire loads.
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit 8143e6a, except
-noise, whose row has no value because its ss_cold run fails, so its tt and ff_hot figures come
-from `signoff sim signoff/sidsm.toml noise` on the same circuit. Each entry is the worst over
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit 8143e6a. The
+noise row has no value there because its ss_cold run fails, so its tt and ff_hot figures are
+read from the logs of that run's own noise runs. Each entry is the worst over
 the row's inputs at that corner, and at tt also over the three fixed-seed mismatch samples where
 the row has them. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors and
 capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` are not met yet.
@@ -96,7 +96,7 @@ capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` ar
 | dac_compliance (own) | dac.compliance_pct | 0.1% max | 0.101 | 0.088 | 0.104 | missed at tt and ff_hot |
 | pin_swing (own) | modulator_dc.pin_swing_mv | 20 mV max | 35.8 | 90.6 | 104.0 | missed |
 
-sh_transfer also prints the error over integrator 1's +-90 uA: 0.085% at tt, 2.1% at ss_cold and
+sh_transfer also prints the error over integrator 1's +-90 uA: 0.085% at tt, 2.2% at ss_cold and
 0.025% at ff_hot. sh_step reads the held charge on the memory capacitors against the final value
 of a window four phases long; at the end of the phase the first-cut cell is still 0.52% (the
 -20 to +20 uA step), 5.1% (the 48 uA steps) and 15% (integrator 2) from it at tt. At ss_cold the
