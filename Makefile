@@ -88,3 +88,18 @@ check: test
 
 clean:
 	rm -rf build
+
+# the sinc3 decimator: the self-checking bench around the model and the reset
+# test in Icarus, then its flow through ORFS (NUM_CORES=2 by default)
+.PHONY: rtl-test decimator-bench decimator-reset flow
+
+rtl-test: decimator-bench decimator-reset
+
+decimator-bench:
+	python3 scripts/decimator_sim.py bench --strict
+
+decimator-reset:
+	python3 scripts/decimator_sim.py reset --strict
+
+flow:
+	python3 flow/decimator_flow.py $(if $(NUM_CORES),--cores $(NUM_CORES))
