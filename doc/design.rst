@@ -282,3 +282,63 @@ Figures in bold miss their row. They are the rows that the first-cut cell and DA
 the main corners, and they stand in signoff/pending. At ss_hot the DAC's compliance is worse
 than at any main corner, and at ff_hot_low it is 0.34%. Both have vx at 0.42 V and 85 C, and the
 cause was not traced further.
+
+Decimator
+---------
+
+rtl/sinc3_decimator.sv turns the bitstream into 24-bit words at 80 kS/s. Ports: clk (10.24 MHz,
+rising at phi1 fall), rst_n, bs, data[23:0] and valid.
+
+- Structure: a CIC of order 3 by 128. bs is mapped to x = +1 (bs = 1) or -1 (bs = 0); three
+  integrators run at the input rate, a 7-bit phase counter picks every 128th clock, and three
+  combs with a differential delay of 1 run on that clock. All arithmetic wraps around.
+- Widths: the gain is 128^3 = 2^21, so all ones give +2^21 and all zeros -2^21. +2^21 needs 23
+  bits in two's complement (22 bits, the 1 + 3 log2(128) of a 1-bit input, would wrap it to
+  -2^21), so the integrators, comb delays and output register are 23 bits and data is that
+  register sign-extended to 24 bits. Words are always even. Registers: 3 x 23 integrators, 3 x
+  23 comb delays, 23 output, 7 phase, valid and the 2-flop reset synchroniser, 171 flip-flops.
+- Timing and latency: the integrators take bs at every rising edge of clk. At the edge where
+  the phase counter reads 127 the combs read the third integrator, update their delays and load
+  data; valid is high for the one clock cycle after that edge, every 128 clocks, and data holds
+  until the next load. A word holds the bits up to the one taken three edges before its load
+  edge (the registered integrator chain), weighted by the sinc3 response of 382 taps (group delay
+  190.5 bits plus those 3 clocks, about 19 us).
+- Reset: rst_n clears the two synchroniser flops at once, and the synchroniser's output clears
+  every other register asynchronously, so data and valid are 0 as soon as rst_n falls. The
+  release passes the two flops: the first integrating edge is the third rising edge of clk that
+  sees rst_n high, and the first valid comes 128 edges after that. Integrators and combs start
+  from zero, so the first two words are the response to a stream that starts at reset.
+
+Checks (``make rtl-test``, and the signoff benches decimator_bench and decimator_reset):
+tb/decimator_bench.sv drives the ideal model (model/sidsm_model.sv) with a 20 uA sine at
+2.96875 kHz, +14 uA and -21 uA DC, then forces bs to all ones and all zeros. It compares every
+word (316) with the 382-tap weighted sum of the bits that it records itself, and checks valid's
+schedule, width and period; it prints failures = 0. tb/decimator_reset.sv drives bs with X before
+and during reset, asserts rst_n between edges at start, mid-run and as a pulse shorter than a
+clock, and counts unknown output bits at every edge after the first assertion: unknown_outputs = 0.
+The planted fault tests/faults/comb_delay_lost.patch (the second comb subtracts its own input)
+gives failures = 322; ``signoff run signoff/sidsm.toml --only faults`` on a copy of commit 0db4688
+caught it by spec:decimator_bench.
+
+Flow (``make flow``, python3 flow/decimator_flow.py; the signoff bench decimator_flow): ORFS in
+$FLOW_HOME on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc: CORNERS = slow fast, hold
+margin 0.2 ns, area-oriented ABC, timing repair after the tree with the SDC read again
+(flow/post_cts.tcl), CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100, tracks of 0.48/0.42 um, routing
+layer adjustment 0.3 and no decap fill. The SDC puts bs half a period (+10 ns at most) after clk,
+data and valid 20 ns before the next edge, and bounds rst_n at 20 ns with no hold check. After the
+flow, flow/sta.tcl times 6_final.odb with its extracted SPEF in openroad, one Liberty corner a
+session (sg13g2_stdcell slow 1.08 V 125 C and fast 1.32 V -40 C), with 5% derates early and late.
+
+Result at commit 0db4688, from ``signoff sim signoff/sidsm.toml decimator_flow --corner tt`` with
+NUM_CORES=2 (130 s wall, 200 s CPU):
+
+=========== ================== ================= ==================
+corner      setup slack (ns)   hold slack (ns)   route violations
+=========== ================== ================= ==================
+slow        19.07              0.524             0
+fast        19.61              0.195
+=========== ================== ================= ==================
+
+The worst setup path is the 20 ns bound on rst_n into the synchroniser; bs into the first
+integrator has 33.9 ns and the register-to-register paths far more. 1,443 cells after synthesis
+(19,472 um2, 171 of them flip-flops), 1,694 placed with buffers and tree, die 65,349 um2.
