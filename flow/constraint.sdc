@@ -2,8 +2,9 @@
 # Read by ORFS (synthesis to CTS, and again after the tree through post_cts.tcl)
 # and by sta.tcl, which times the final layout one Liberty corner at a time.
 
-set period 97.65625
-create_clock -name clk -period $period [get_ports clk]
+# ORFS reads "set clk_period" for ABC's target (ps = x 1000)
+set clk_period 97.65625
+create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -20,8 +21,8 @@ set outside [at_mean_arrival clk]
 
 # bs changes at phi2 fall, half a period after clk rises, plus the
 # comparator latch's own delay (up to 10 ns)
-set_input_delay {*}$outside -min [expr {$period / 2}] [get_ports bs]
-set_input_delay {*}$outside -max [expr {$period / 2 + 10}] [get_ports bs]
+set_input_delay {*}$outside -min [expr {$clk_period / 2}] [get_ports bs]
+set_input_delay {*}$outside -max [expr {$clk_period / 2 + 10}] [get_ports bs]
 
 # the reader of data and valid samples them on the next rising edge of clk
 set_output_delay {*}$outside -max 20 [get_ports {data[*] valid}]
