@@ -329,8 +329,8 @@ data and valid 20 ns before the next edge, and bounds rst_n at 20 ns with no hol
 flow, flow/sta.tcl times 6_final.odb with its extracted SPEF in openroad, one Liberty corner a
 session (sg13g2_stdcell slow 1.08 V 125 C and fast 1.32 V -40 C), with 5% derates early and late.
 
-Result at commit 0db4688, from ``signoff sim signoff/sidsm.toml decimator_flow --corner tt`` with
-NUM_CORES=2 (130 s wall, 200 s CPU):
+Result at commit b2b793f, from ``signoff sim signoff/sidsm.toml decimator_flow --corner tt`` with
+NUM_CORES=2 (149 s wall, 232 s CPU):
 
 =========== ================== ================= ==================
 corner      setup slack (ns)   hold slack (ns)   route violations

@@ -102,7 +102,7 @@ module decimator_bench;
       if (valid !== exp_valid) begin
         strobe_errors++;
         if (strobe_errors <= 10)
-          $display("# strobe error at integrating edge %0d: valid = %b, expected %b", n, valid, exp_valid);
+          $display("# strobe error at integrating edge %0d: valid %b, expected %b", n, valid, exp_valid);
       end
       if (valid === 1'b1) begin
         if (prev_valid) begin
@@ -123,7 +123,7 @@ module decimator_bench;
         if ($isunknown(data) || got != expected) begin
           mismatches++;
           if (mismatches <= 10)
-            $display("# word %0d at edge %0d: data = %0d, expected %0d", words, n, got, expected);
+            $display("# word %0d at edge %0d: data %0d, expected %0d", words, n, got, expected);
         end
         if (source == 1 && source_since > NH + 4) begin
           forced_pos_seen = 1;
