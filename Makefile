@@ -103,3 +103,10 @@ decimator-reset:
 
 flow:
 	python3 flow/decimator_flow.py $(if $(NUM_CORES),--cores $(NUM_CORES))
+
+# both benches again on the routed netlist of the last `make flow` (zero delay)
+DECIMATOR_NETLIST := build/flow/results/ihp-sg13g2/sidsm_decimator/base/6_final.v
+.PHONY: rtl-gls
+rtl-gls:
+	python3 scripts/decimator_sim.py bench --strict --netlist $(DECIMATOR_NETLIST) --workdir build/decimator/gls_bench
+	python3 scripts/decimator_sim.py reset --strict --netlist $(DECIMATOR_NETLIST) --workdir build/decimator/gls_reset

@@ -318,7 +318,9 @@ and during reset, asserts rst_n between edges at start, mid-run and as a pulse s
 clock, and counts unknown output bits at every edge after the first assertion: unknown_outputs = 0.
 The planted fault tests/faults/comb_delay_lost.patch (the second comb subtracts its own input)
 gives failures = 322; ``signoff run signoff/sidsm.toml --only faults`` on a copy of commit 0db4688
-caught it by spec:decimator_bench.
+caught it by spec:decimator_bench. ``make rtl-gls`` runs both benches again on the routed netlist
+of the last ``make flow`` (6_final.v with the platform's cell models, zero delay): failures = 0 and
+unknown_outputs = 0 on the layout of commit b2b793f.
 
 Flow (``make flow``, python3 flow/decimator_flow.py; the signoff bench decimator_flow): ORFS in
 $FLOW_HOME on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc: CORNERS = slow fast, hold

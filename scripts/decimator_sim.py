@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Compile and run the sinc3 decimator's Icarus benches.
 
-Usage: python3 scripts/decimator_sim.py bench|reset [--workdir DIR]
+Usage: python3 scripts/decimator_sim.py bench|reset [--workdir DIR] [--netlist V]
 
 bench: tb/decimator_bench.sv around the ideal model, prints failures = N.
 reset: tb/decimator_reset.sv, prints unknown_outputs = N.
@@ -9,6 +9,8 @@ reset: tb/decimator_reset.sv, prints unknown_outputs = N.
 Compiles with iverilog -g2012 and runs vvp in DIR ($SIGNOFF_DIR when signoff
 runs it, build/decimator/NAME otherwise). The bench's figure line goes to
 stdout, its other lines to stderr and DIR/NAME.log. Exits non-zero if the
+--netlist runs the bench on a gate-level netlist (the flow's 6_final.v, zero
+delay) with the platform's cell models in place of the RTL. Exits non-zero if the
 compilation or vvp fails or the figure line is missing or appears twice,
 and with --strict (make rtl-test) also when the figure is not 0.
 """
@@ -26,6 +28,7 @@ BENCHES = {
               "failures"),
     "reset": ("decimator_reset", ["tb/decimator_reset.sv", "rtl/sinc3_decimator.sv"], "unknown_outputs"),
 }
+CELLS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -48,6 +51,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("which", choices=sorted(BENCHES))
     parser.add_argument("--workdir", type=Path)
+    parser.add_argument("--netlist", type=Path, help="gate-level netlist to run in place of the RTL")
     parser.add_argument("--strict", action="store_true", help="also exit non-zero when the figure is not 0")
     args = parser.parse_args(argv)
 
@@ -59,7 +63,14 @@ def main(argv=None):
     image = work / f"{top}.vvp"
     log = work / f"{top}.log"
 
-    compile_cmd = ["iverilog", "-g2012", "-s", top, "-o", str(image), *[str(ROOT / s) for s in sources]]
+    files = [str(ROOT / s) for s in sources]
+    if args.netlist:
+        if not args.netlist.is_file():
+            sys.stderr.write(f"decimator_sim: no netlist {args.netlist}\n")
+            return 1
+        files = [f for f in files if not f.endswith("rtl/sinc3_decimator.sv")]
+        files += [str(args.netlist.resolve()), str(CELLS)]
+    compile_cmd = ["iverilog", "-g2012", "-s", top, "-o", str(image), *files]
     result = subprocess.run(compile_cmd, capture_output=True, text=True)
     if result.returncode != 0:
         sys.stderr.write(result.stdout + result.stderr)

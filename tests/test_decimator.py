@@ -82,3 +82,8 @@ def test_driver_fails_on_missing_source(tmp_path, monkeypatch):
 def test_reset_bench_runs(tmp_path, capsys):
     assert decimator_sim.main(["reset", "--workdir", str(tmp_path)]) == 0
     assert capsys.readouterr().out.strip() == "unknown_outputs = 0"
+
+
+def test_driver_fails_on_missing_netlist(tmp_path):
+    assert decimator_sim.main(["bench", "--workdir", str(tmp_path),
+                               "--netlist", str(tmp_path / "6_final.v")]) != 0
