@@ -95,3 +95,25 @@ clean:
 plots: venv netlists
 	$(PYTHON) scripts/plots.py transfer doc/sh_transfer_error.png
 	$(PYTHON) scripts/plots.py spectrum doc/model_spectrum.png
+
+# the sinc3 decimator: the self-checking bench around the model and the reset
+# test in Icarus, then its flow through ORFS (NUM_CORES=2 by default)
+.PHONY: rtl-test decimator-bench decimator-reset flow
+
+rtl-test: decimator-bench decimator-reset
+
+decimator-bench:
+	python3 scripts/decimator_sim.py bench --strict
+
+decimator-reset:
+	python3 scripts/decimator_sim.py reset --strict
+
+flow:
+	python3 flow/decimator_flow.py $(if $(NUM_CORES),--cores $(NUM_CORES))
+
+# both benches again on the routed netlist of the last `make flow` (zero delay)
+DECIMATOR_NETLIST := build/flow/results/ihp-sg13g2/sidsm_decimator/base/6_final.v
+.PHONY: rtl-gls
+rtl-gls:
+	python3 scripts/decimator_sim.py bench --strict --netlist $(DECIMATOR_NETLIST) --workdir build/decimator/gls_bench
+	python3 scripts/decimator_sim.py reset --strict --netlist $(DECIMATOR_NETLIST) --workdir build/decimator/gls_reset
