@@ -1,6 +1,3 @@
-# ORFS configuration of the sinc3 decimator on ihp-sg13g2 (sg13g2_stdcell).
-# Run by flow/decimator_flow.py, which sets DECIMATOR_ROOT and WORK_HOME.
-
 export DESIGN_NAME = sinc3_decimator
 export DESIGN_NICKNAME = sidsm_decimator
 export PLATFORM = ihp-sg13g2

@@ -1,7 +1,3 @@
-# sinc3 decimator: 10.24 MHz clock on clk (rising at phi1 fall).
-# Read by ORFS (synthesis to CTS, and again after the tree through post_cts.tcl)
-# and by sta.tcl, which times the final layout one Liberty corner at a time.
-
 # ORFS reads "set clk_period" for ABC's target (ps = x 1000)
 set clk_period 97.65625
 create_clock -name clk -period $clk_period [get_ports clk]

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Run the sinc3 decimator through OpenROAD-flow-scripts and time it.
-
-Usage: python3 flow/decimator_flow.py [--workdir DIR] [--cores N]
-
-The flow (ORFS in $FLOW_HOME, default /opt/orfs/flow, platform ihp-sg13g2,
-configuration flow/config.mk) runs into DIR: $SIGNOFF_DIR/flow when signoff
-runs it, build/flow otherwise. The final layout is then timed by OpenSTA
-(openroad, flow/sta.tcl) at the slow and at the fast Liberty corner, one
-corner a session, with 5% derates. Prints, on stdout:
-
-    setup_slack_ns = worst setup slack of both corners
-    hold_slack_ns = worst hold slack of both corners
-    route_violations = violations left by detailed routing
-
-and exits non-zero if the flow, the timing or any figure fails. Logs go to DIR.
-"""
+"""Run the sinc3 decimator through OpenROAD-flow-scripts and time it at the slow and fast corners."""
 
 import argparse
 import json

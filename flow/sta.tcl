@@ -1,9 +1,3 @@
-# Time the decimator's final layout at one Liberty corner, as sign-off does:
-# one corner in the session, extracted parasitics, the committed SDC read
-# after the tree, clocks propagated and 5% derates early and late.
-# Environment: RESULTS_DIR (ORFS results), STA_LIB (one Liberty file),
-# DECIMATOR_SDC, STA_CORNER (a name for the printout).
-
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_liberty $::env(STA_LIB)
 read_spef $::env(RESULTS_DIR)/6_final.spef

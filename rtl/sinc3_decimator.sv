@@ -1,21 +1,3 @@
-// sinc3 (CIC3) decimator by 128 for the sidsm bitstream.
-//
-// Three integrators at the input rate, decimation by 128, three combs with
-// a differential delay of 1 at the output rate, all in wrap-around (modular)
-// arithmetic of W = 23 bits. bs is mapped to x = +1 (bs = 1) or -1 (bs = 0);
-// the gain 128^3 = 2^21 then gives data = +2^21 for a stream of all ones and
-// -2^21 for all zeros. +2^21 needs 23 bits in two's complement (22 would wrap
-// it to -2^21), hence W = 23; data is the comb output sign-extended to 24 bits.
-//
-// Timing, counted in clk rising edges after the internal reset releases:
-// the integrators take bs at every edge; at every 128th edge (counter at 127)
-// the combs read the third integrator, update their delays and load data, and
-// valid is high for the clock cycle that follows. data holds its value until
-// the next strobe.
-//
-// Reset: rst_n clears everything asynchronously; its release passes a
-// two-flop synchroniser, so the registers leave reset on a clock edge.
-
 module sinc3_decimator (
   input  logic        clk,
   input  logic        rst_n,
@@ -24,6 +6,7 @@ module sinc3_decimator (
   output logic        valid
 );
 
+  // +2^21 for a stream of ones needs 23 bits of two's complement
   localparam int W = 23;
 
   // reset synchroniser: asynchronous assertion, synchronous release

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Compile and run the sinc3 decimator's Icarus benches.
-
-Usage: python3 scripts/decimator_sim.py bench|reset [--workdir DIR] [--netlist V]
-
-bench: tb/decimator_bench.sv around the ideal model, prints failures = N.
-reset: tb/decimator_reset.sv, prints unknown_outputs = N.
-
-Compiles with iverilog -g2012 and runs vvp in DIR ($SIGNOFF_DIR when signoff
-runs it, build/decimator/NAME otherwise). The bench's figure line goes to
-stdout, its other lines to stderr and DIR/NAME.log. Exits non-zero if the
---netlist runs the bench on a gate-level netlist (the flow's 6_final.v, zero
-delay) with the platform's cell models in place of the RTL. Exits non-zero if the
-compilation or vvp fails or the figure line is missing or appears twice,
-and with --strict (make rtl-test) also when the figure is not 0.
-"""
+"""Compile and run the sinc3 decimator's Icarus benches."""
 
 import argparse
 import os

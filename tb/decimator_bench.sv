@@ -1,22 +1,3 @@
-// Self-checking bench: the ideal real-number model drives the sinc3 decimator.
-//
-// The model's clk rises at phi2 fall and changes bs there; the decimator's clk
-// rises half a period later (phi1 fall). The bench keeps every bit that the
-// decimator takes (x = +1 or -1, and 0 for the edges on which the decimator is
-// still in reset) and computes each expected word as the sinc3 impulse response
-// (three length-128 boxcars convolved, integer weights) weighted sum over the
-// last 382 bits, which is a different method from the RTL's integrators and
-// combs. The RTL's latency, which the reference is aligned to: the first edge
-// that integrates is the third clk edge that sees rst_n high; a word loaded at
-// edge L holds the bits up to edge L - 3, and valid is seen high at edge L + 1.
-//
-// The input is a sine (20 uA at 2.96875 kHz), then DC (+14 uA, -21 uA), then
-// bs forced to all ones and all zeros to check +2^21 and -2^21 exactly.
-//
-// Prints one figure: failures = N (mismatched words, missing or extra strobes,
-// strobes of the wrong width or period, unknown bits, and a failing count if
-// too few words were checked).
-
 `timescale 1ns / 1fs
 
 module decimator_bench;

@@ -1,12 +1,3 @@
-// Reset test: every output bit (data and valid) must be known at every clock
-// edge after rst_n is first asserted, and right after each assertion.
-//
-// bs is X before and during reset and random after the release. rst_n is
-// asserted between clock edges (at the start and again mid-run, while the
-// decimator runs), and released just after a rising edge; the decimator
-// synchronises the release itself. Prints unknown_outputs = N: the count of
-// unknown (X or Z) output bits, or a failing count if nothing was checked.
-
 `timescale 1ns / 1fs
 
 module decimator_reset;
