@@ -14,6 +14,11 @@ module sidsm_model (
   localparam real b2 = 1.0;
   localparam real full_scale = 28e-6;
   localparam real int2_scale = 0.25;
+
+  // The cells carry integrator 1 at 1/a1 times the state of the loop equations and integrator 2
+  // at int2_scale/a1 times, so the pins and both dacs enter at unity gain, as in the circuit.
+  localparam real int1_scale = 1.0 / a1;
+  localparam real dac2_scale = int2_scale * a2 / a1;
   localparam real sample_rate = 1.0 / 97.65625e-9;
   localparam real ln10 = 2.302585093;
 
@@ -34,7 +39,7 @@ module sidsm_model (
   real int1_offset = 0.0, int1_gain = 1.0, int1_c2 = 0.0, int1_c3 = 0.0, int1_settle = 0.0;
   real int2_offset = 0.0, int2_gain = 1.0, int2_c2 = 0.0, int2_c3 = 0.0, int2_settle = 0.0;
   real dac1_high = b1 * full_scale, dac1_low = -b1 * full_scale;
-  real dac2_high = int2_scale * b2 * full_scale, dac2_low = -int2_scale * b2 * full_scale;
+  real dac2_high = dac2_scale * b2 * full_scale, dac2_low = -dac2_scale * b2 * full_scale;
   real comparator_offset = 0.0, comparator_hysteresis = 0.0;
   real sampled_a = 0.0, sampled_b = 0.0, continuous_white = 0.0, continuous_flicker = 0.0;
 
@@ -107,7 +112,7 @@ module sidsm_model (
     return -(offset + gain * m + c2 * m * m + c3 * m * m * m);
   endfunction
 
-  real v1, v2;            // S/H-B outputs: integrator 1, and integrator 2 in its scaled units
+  real v1, v2;            // S/H-B outputs, as the cells carry them
   real m1a, m1b, m2a, m2b;  // memory of each S/H, as the current it sampled
   real q2;                // S/H-A2 output as the comparator sees it
   real x1, x2, y1a, y2a, feedback1, feedback2, threshold, continuous, noise_a, noise_b;
@@ -137,12 +142,11 @@ module sidsm_model (
                          + $sqrt(1.0 - flicker_pole[k] ** 2) * flicker_sigma * gauss();
         continuous += flicker_state[k];
       end
-      // the noise bench refers sampled noise to the pin current, which enters through a1
-      noise_a = a1 * sampled_a * gauss();
-      noise_b = a1 * sampled_b * gauss();
+      noise_a = sampled_a * gauss();
+      noise_b = sampled_b * gauss();
 
       // integrator 2 samples the old integrator-1 state
-      x2 = v2 + int2_scale * a2 * v1 - a2 * feedback2;
+      x2 = v2 + int2_scale * a2 * v1 - feedback2;
       m2a = held(x2, m2a, int2_settle);
       y2a = transfer(m2a, int2_offset, int2_gain, int2_c2, int2_c3);
       q2 = -y2a;
@@ -150,7 +154,7 @@ module sidsm_model (
       v2 = transfer(m2b, int2_offset, int2_gain, int2_c2, int2_c3);
 
       // integrator 1
-      x1 = v1 + a1 * (iin + continuous - b1 * feedback1);
+      x1 = v1 + a1 * int1_scale * (iin + continuous - feedback1);
       m1a = held(x1, m1a, int1_settle) + noise_a;
       y1a = transfer(m1a, int1_offset, int1_gain, int1_c2, int1_c3);
       m1b = held(y1a, m1b, int1_settle) + noise_b;
