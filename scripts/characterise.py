@@ -402,26 +402,36 @@ def fit_transfer(static_in, static_out, step_in, step_out, previous, order=3):
     return {"offset": offset, "gain": gain, "c2": c2, "c3": c3, "settle": settle}
 
 
+def step_threshold(levels, decisions):
+    """Threshold of a comparator that decides high above it, placed between two levels so that
+    the fewest decisions disagree; the middle one of equally good places is taken.
+
+    Returns the threshold and the number of decisions that disagree with it."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.all() or not decisions.any():
+        raise CharacteriseError("the comparator never changes its decision")
+    distinct = np.unique(levels)
+    candidates = (distinct[1:] + distinct[:-1]) / 2
+    errors = np.array([np.count_nonzero(decisions != (levels >= t)) for t in candidates])
+    inverted = np.array([np.count_nonzero(decisions != (levels < t)) for t in candidates])
+    if inverted.min() < errors.min():
+        raise CharacteriseError("the comparator decides with the wrong sign")
+    best = np.nonzero(errors == errors.min())[0]
+    if 4 * errors.min() > len(levels):
+        raise CharacteriseError(f"{errors.min()} of {len(levels)} decisions disagree with any threshold")
+    return float(candidates[best[len(best) // 2]]), int(errors.min())
+
+
 def comparator_thresholds(decisions, levels, rising_count):
-    """Thresholds of the rising and falling halves of a staircase, each the midpoint of the
-    two levels around the only change of decision."""
+    """Offset and hysteresis from the rising and falling halves of a staircase."""
     decisions = np.asarray(decisions, dtype=bool)
     levels = np.asarray(levels, dtype=float)
     if len(decisions) != len(levels):
         raise CharacteriseError("decisions and levels differ in length")
-    found = []
-    for part in (slice(0, rising_count), slice(rising_count, len(levels))):
-        bits, values = decisions[part], levels[part]
-        changes = np.nonzero(bits[1:] != bits[:-1])[0]
-        if len(changes) != 1:
-            raise CharacteriseError(f"the staircase from {values[0]:.3g} A changes decision {len(changes)} times")
-        index = changes[0]
-        rising = values[-1] > values[0]
-        if bits[index + 1] != rising:
-            raise CharacteriseError("the comparator decides with the wrong sign")
-        found.append((values[index] + values[index + 1]) / 2)
-    up, down = found
-    return {"offset": (up + down) / 2, "hysteresis": up - down}
+    up, up_errors = step_threshold(levels[:rising_count], decisions[:rising_count])
+    down, down_errors = step_threshold(levels[rising_count:], decisions[rising_count:])
+    return {"offset": (up + down) / 2, "hysteresis": up - down, "disagreeing": up_errors + down_errors}
 
 
 def comparator_decisions(wave, start, count, period=PERIOD, at=90e-9):
@@ -529,6 +539,7 @@ def characterise(directory, header, netlist, subset="full", sidsm=None):
     found = comparator_thresholds(decisions, levels[settle:], len(up))
     parameters["comparator_offset"] = found["offset"]
     parameters["comparator_hysteresis"] = found["hysteresis"]
+    figures["comparator_disagreeing"] = found["disagreeing"]
 
     # noise: the noise bench's analyses at this corner
     if subset == "full":

@@ -138,6 +138,20 @@ def test_a_comparator_with_the_wrong_sign_fails():
         characterise.comparator_thresholds(decisions, levels, len(up))
 
 
+def test_scattered_decisions_take_the_fewest_disagreeing():
+    levels = np.array([-300, -100, -40, -20, -10, -5, -2, 2, 5, 10, 20, 40, 100, 300]) * 1e-9
+    decisions = np.array([0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1], dtype=bool)
+    threshold, disagreeing = characterise.step_threshold(levels, decisions)
+    assert threshold == pytest.approx(-7.5e-9)
+    assert disagreeing == 2
+
+
+def test_decisions_with_no_threshold_fail():
+    levels = np.arange(8) * 1e-9
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.step_threshold(levels, np.array([0, 1, 0, 1, 0, 1, 0, 1], dtype=bool))
+
+
 def test_a_comparator_that_never_changes_fails():
     up = np.arange(-10, 11) * 1e-9
     levels = np.concatenate([up, up[::-1]])
