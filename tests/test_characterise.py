@@ -287,3 +287,9 @@ def test_a_deck_that_fails(tmp_path):
     runner = characterise.Runner(str(tmp_path), "unused", "unused")
     with pytest.raises(characterise.CharacteriseError):
         runner.run("broken", "broken\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\nlet x = v(nowhere)\n.endc\n.end\n")
+
+
+def test_main_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert characterise.main([]) == 1

@@ -172,3 +172,9 @@ def test_seed(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "five")
     with pytest.raises(model_sndr.SndrError):
         model_sndr.seed_from_environment()
+
+
+def test_main_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_sndr.main([]) == 1
