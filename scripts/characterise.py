@@ -30,7 +30,9 @@ INT2_STEP = 12e-6
 COMPARATOR_LEVELS = [-300e-9, -100e-9, -40e-9, -20e-9, -10e-9, -5e-9, -2e-9,
                      2e-9, 5e-9, 10e-9, 20e-9, 40e-9, 100e-9, 300e-9]
 DC_INT1_LEVELS = [-50e-6, 0.0, 50e-6]
-DC_COMPARATOR_LEVELS = [-300e-9, -40e-9, -10e-9, -2e-9, 2e-9, 10e-9, 40e-9, 300e-9]
+# the comparator path remembers the last input by about 100 nA, so the dc subset keeps the
+# full staircase, whose small steps near zero give the same threshold
+DC_COMPARATOR_LEVELS = COMPARATOR_LEVELS
 
 # one pole a decade from 1 Hz, where the .noise sweep begins, to 100 kHz
 FLICKER_CORNERS = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5]
