@@ -282,3 +282,105 @@ Figures in bold miss their row. They are the rows that the first-cut cell and DA
 the main corners, and they stand in signoff/pending. At ss_hot the DAC's compliance is worse
 than at any main corner, and at ff_hot_low it is 0.34%. Both have vx at 0.42 V and 85 C, and the
 cause was not traced further.
+
+Model
+-----
+
+model/sidsm_model.sv is a real-number model of the modulator, clocked once a period. bs changes at
+the rising edge of clk, which stands for phi2 falling, and 1 feeds back +FS. The integrators run
+in the currents that the cells carry: integrator 1 at 1/a1 = 2 times the state of the loop
+equations and integrator 2 at 0.25/a1 = 0.5 times, so the pins, dac1 (28 uA) and dac2 (7 uA)
+enter at unity gain and the states peak near 90 and 22 uA. In period k, with d the decision:
+
+::
+
+    d    = q2 >= comparator_offset -/+ comparator_hysteresis/2   (- when the last bit was 1)
+    x1   = v1 + iin + nc - dac1(d)
+    x2   = v2 + 0.125 v1 - dac2(d)
+    m    = x + settle (m_last - x) + n                            (each S/H, its own m_last)
+    y    = -(offset + gain m + c2 m^2 + c3 m^3)
+    q2   = -y of S/H-A2,  v1 and v2 = y of S/H-B1 and S/H-B2
+
+Each S/H-A samples x, and its S/H-B samples the S/H-A output, so the two inversions cancel.
+Both S/Hs of an integrator use that integrator's transfer. n is a normal sample of sampled_a at
+S/H-A1 and of sampled_b at S/H-B1, drawn with $dist_normal. nc is the continuous input noise: a
+white sequence of variance continuous_white fs/2 plus six first-order low-pass sequences with
+corners at 1 Hz to 100 kHz, one a decade, each of variance continuous_flicker ln 10, which sum to
+a density of about continuous_flicker/f.
+
+The model reads its parameters from the file named by +params=FILE, one ``name value`` pair a
+line. An unknown name, a missing name or a file that cannot be read stops the simulation with
+$fatal. Without +params the loop is ideal. +seed=N seeds the noise (1 by default).
+
+======================= ============================================= ==============================
+parameter               meaning                                       deck (scripts/characterise.py)
+======================= ============================================= ==============================
+int1_offset, int1_gain, S/H transfer, -i_out against i_in, cubic fit  transfer1: integrator 1
+int1_c2, int1_c3        over nine states from -100 to +100 uA         clocked as in sh_transfer
+int1_settle             part of a 48 uA step left over at the end of  transfer1, third period
+                        sampling (negative for overshoot)
+int2_offset ... settle  the same for integrator 2, quadratic over     transfer2
+                        -22, 0 and +22 uA, 12 uA steps
+dac1_high, dac1_low     dac1 current at q = 1 and q = 0, as fed back  dac: the xdac1 and xdac2 lines
+dac2_high, dac2_low     dac2 the same                                 of spice/sidsm.spice
+comparator_offset       threshold at the S/H-A2 input                 comparator: staircase of
+comparator_hysteresis   rising threshold less falling threshold       -300 to +300 nA and back
+sampled_a, sampled_b    input-referred noise sampled by S/H-A1, B1    noise: benches/noise.sp
+continuous_white,       continuous input noise, fitted to             noise: noise_continuous.txt
+continuous_flicker      white + flicker/f, scaled to its in-band power
+======================= ============================================= ==============================
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, takes its bias from the bias block fed
+by iref through 10 Mohm and 1 pF (benches/fixture.sp), and loads each output with its next stage.
+The transfer deck takes i_in at the end of the second phi1, where S/H-A samples the state back
+from S/H-B, and i_out at the end of the following phi2. A third period adds a step through the
+pins' own source, and what the cubic leaves unexplained in it gives the settling part. The
+comparator deck holds S/H-B2 in reset while S/H-A2 samples, so each period decides on the pins
+alone, and each half of the staircase gives the threshold that the fewest decisions disagree
+with. Because the dac deck copies the dac instance lines of the top level, a unit removed there
+shows in the model. The model's in-band noise is sampled_a^2 + sampled_b^2 times 2 BW/fs plus
+the continuous part, which equals the noise bench's inband_na by construction, and the
+characterisation prints both.
+
+scripts/model_sndr.py characterises at the corner, runs the model and rtl/sinc3_decimator.sv in
+Icarus with tb/model_sndr_tb.sv (20 uA at 2.96875 kHz), and takes the SNDR of 8192 words after
+64 with a four-term Blackman-Harris window. The signal is bins 300 to 308, and the noise is every
+other bin up to 2048 (20 kHz) except bins 0 to 3, which hold the window's dc lobe. For the dc
+bench, ``model_sndr.model_bits(parameters, dcin, directory)`` returns the 256 bits after reset at
+dcin x 28 uA, and ``scripts/characterise.py --subset dc`` characterises only what moves the dc
+mean (the dacs, the integrator-1 offset and gain from three states, the comparator offset and
+hysteresis from the same staircase) and sets the rest ideal. The comparator path remembers the
+last input by about 100 nA, so a coarser staircase moves the threshold by that much.
+
+Figures
+~~~~~~~
+
+Figures from the model, with its parameters from block decks on the schematic, made with
+``signoff sim signoff/sidsm.toml model_sndr --corner CORNER``.
+
+========= ======= ========= ================ ========== ====== ==================================
+corner    sndr_db inband_na model inband_na  character- Icarus commit
+                                             isation
+                                             CPU s      CPU s
+========= ======= ========= ================ ========== ====== ==================================
+tt        66.88   6.895     6.895            243        44     0507708
+ss_cold   none                                                 4d750cc, noise deck stops
+ff_hot    65.21   8.182     8.182            202        45     4d750cc
+========= ======= ========= ================ ========== ====== ==================================
+
+At tt the characterisation took 205 to 243 CPU seconds in runs on a shared machine, of which the
+comparator staircase takes about 90, the integrator-1 transfer about 80, the integrator-2
+transfer 26, the noise deck 16 and the dac deck 4. The dc subset took 112 CPU seconds at tt
+(commit 3eb5c31). At ss_cold the noise deck's operating point does not converge (gmin and source
+stepping fail, then the transient operating point stops with a time step too small), exactly as
+in the noise bench itself, so model_sndr exits with an error and prints no sndr_db there.
+
+The fitted figures at tt: the S/H gain is 1.00003 with c3 = -1.1e5 A^-2 (about -110 nA at 100 uA)
+and overshoots a 48 uA step by 1.8%, the integrator-2 cells leave 4.7% of a 12 uA step, dac1 gives
+27.93 uA and dac2 6.98 uA at both states, and the comparator threshold lies within 2 nA of zero.
+S/H-B1 returns 1.031 times the pin current of the period before over +-100 uA (int1_pin_gain),
+while the model takes the pins at unity.
+
+With one dac1 unit removed (tests/faults/dac1_unit_missing.patch, applied to a copy of commit
+4d750cc), dac1 falls to 20.95 uA and model_sndr gives 65.16 dB at tt, which is above the 64 dB
+limit, so the model does not catch this fault at tt.
