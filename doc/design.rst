@@ -327,7 +327,7 @@ comparator_offset       threshold at the S/H-A2 input                 comparator
 comparator_hysteresis   rising threshold less falling threshold       -300 to +300 nA and back
 sampled_a, sampled_b    input-referred noise sampled by S/H-A1, B1    noise: benches/noise.sp
 continuous_white,       continuous input noise, fitted to             noise: noise_continuous.txt
-continuous_flicker      white + flicker/f, scaled to its in-band power
+continuous_flicker      white + flicker/f, scaled to in-band power
 ======================= ============================================= ==============================
 
 Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, takes its bias from the bias block fed
