@@ -24,6 +24,7 @@ BAND_BIN = 2048
 LOBE = 4
 FULL_SCALE = 28e-6
 DC_CYCLES = 256
+INPUT_AMPLITUDE = 20e-6
 
 
 class SndrError(Exception):
@@ -76,6 +77,23 @@ def sndr_db(words, signal_bin=SIGNAL_BIN, settle=SETTLE_WORDS, count=WORDS, band
     if noise <= 0:
         raise SndrError("no noise in band")
     return 10 * np.log10(signal / noise)
+
+
+def signal_amplitude(words, signal_bin=SIGNAL_BIN, settle=SETTLE_WORDS, count=WORDS):
+    """Peak amplitude of the tone in signal_bin, from its window lobe."""
+    words = np.asarray(words, dtype=float)
+    if len(words) < settle + count:
+        raise SndrError(f"{len(words)} words, {settle + count} needed")
+    window = blackmanharris(count, sym=False)
+    power = np.abs(np.fft.rfft(words[settle:settle + count] * window)) ** 2
+    lobe = float(np.sum(power[signal_bin - LOBE:signal_bin + LOBE + 1]))
+    return 2 * np.sqrt(lobe / (count * np.sum(window ** 2)))
+
+
+def gain_error_pct(words, amplitude=INPUT_AMPLITUDE):
+    """Departure of the tone's amplitude from amplitude / FULL_SCALE x 2^21, in percent."""
+    expected = amplitude / FULL_SCALE * FULL_SCALE_CODE
+    return abs(100 * (signal_amplitude(words) / expected - 1))
 
 
 def signal_dbfs(words, settle=SETTLE_WORDS, count=WORDS):
@@ -161,6 +179,7 @@ def main(argv=None):
         words = read_words(words_path)
         print(f"icarus_cpu_s = {seconds:.4g}")
         print(f"signal_dbfs = {signal_dbfs(words):.4f}")
+        print(f"gain_error_pct = {gain_error_pct(words):.4f}")
         print(f"sndr_db = {sndr_db(words):.4f}")
     except (SndrError, characterise.CharacteriseError, characterise.measure.MeasureError, OSError) as error:
         print(f"model_sndr: {error}", file=sys.stderr)

@@ -5,7 +5,9 @@ import argparse
 import os
 import sys
 
+import characterise
 import measure
+import model_sndr
 import spice_run
 
 DECK = os.path.join(spice_run.ROOT, "benches", "modulator_dc.sp")
@@ -37,6 +39,20 @@ def transistor_run(dcin, where):
     return figures
 
 
+def model_run(dcin, where, transistor_mean):
+    """The model at the same corner and input, with its dc subset of block figures."""
+    folder = os.path.join(where["folder"], "model")
+    os.makedirs(folder, exist_ok=True)
+    parameters, figures = characterise.characterise(folder, os.path.abspath(where["header"]),
+                                                    os.path.abspath(where["netlist"]), subset="dc")
+    path = os.path.join(folder, "model_params.txt")
+    characterise.write_parameters(path, parameters)
+    bits = model_sndr.model_bits(path, dcin, folder)
+    model_mean = measure.weighted_mean(bits)
+    return {"model_bit_mean": model_mean, "agreement": abs(model_mean - transistor_mean),
+            "characterise_cpu_s": figures["characterise_cpu_s"]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dcin", type=float)
@@ -45,10 +61,18 @@ def main(argv=None):
         dcin = dcin_from(args)
         where = spice_run.signoff_environment()
         figures = transistor_run(dcin, where)
-    except (measure.MeasureError, spice_run.SpiceError) as error:
+        names = [*PRINTED, "bit_mean", "mean_error", "pin_swing_mv"]
+
+        # a mismatch sample draws other values in the block decks than in the whole circuit,
+        # so the model is compared only without mismatch
+        if not os.environ.get("SIGNOFF_SEED", "").strip():
+            figures.update(model_run(dcin, where, figures["bit_mean"]))
+            names += ["model_bit_mean", "agreement", "characterise_cpu_s"]
+    except (measure.MeasureError, spice_run.SpiceError, characterise.CharacteriseError,
+            model_sndr.SndrError, OSError) as error:
         print(f"modulator_dc: {error}", file=sys.stderr)
         return 1
-    for name in (*PRINTED, "bit_mean", "mean_error", "pin_swing_mv"):
+    for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -24,6 +24,28 @@ def write_words(path, words):
         handle.write("".join(f"{int(round(word))}\n" for word in words))
 
 
+# gain
+
+def test_gain_of_an_exact_tone_is_zero():
+    words = tone(304, 20 / 28 * 2 ** 21) + tone(50, 1e3)
+    assert model_sndr.gain_error_pct(words) == pytest.approx(0.0, abs=0.01)
+
+
+def test_gain_catches_a_missing_dac_unit():
+    words = tone(304, 20 / 21 * 2 ** 21)
+    assert model_sndr.gain_error_pct(words) == pytest.approx(100 * (28 / 21 - 1), abs=0.05)
+
+
+def test_gain_error_is_the_size_of_a_low_gain_too():
+    words = tone(304, 0.98 * 20 / 28 * 2 ** 21)
+    assert model_sndr.gain_error_pct(words) == pytest.approx(2.0, abs=0.01)
+
+
+def test_gain_needs_every_word():
+    with pytest.raises(model_sndr.SndrError):
+        model_sndr.gain_error_pct(tone(304, 1e6)[:COUNT - 1])
+
+
 # sndr
 
 def test_sndr_of_tones_is_their_power_ratio():
