@@ -91,7 +91,7 @@ clean:
 
 .PHONY: plots
 
-# datasheet plots in doc/, and the spectrum fails until the model_sndr bench exists
+# datasheet plots in doc/
 plots: venv netlists
 	$(PYTHON) scripts/plots.py transfer doc/sh_transfer_error.png
 	$(PYTHON) scripts/plots.py spectrum doc/model_spectrum.png

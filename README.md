@@ -2,7 +2,7 @@
 
 sidsm is the phase-current channel of a motor-drive controller on IHP SG13G2. A second-order
 switched-current delta-sigma modulator samples a differential input current of up to 20 uA peak
-at 10.24 MHz and puts out a bitstream, which a sinc3 decimator by 128 is to turn into 80 kS/s
+at 10.24 MHz and puts out a bitstream, which a sinc3 decimator by 128 turns into 80 kS/s
 words. The loop ports the primary stage of the 2-2 SI MASH modulator of "4th-Order
 Switched-Current Multistage-Noise-Shaping Delta-Sigma Modulator With a Simplified Digital
 Noise-Cancellation Circuit" (IEEE Access, 2020), Section II, from 1.8 V to the 1.2 V sg13_lv
@@ -39,6 +39,16 @@ The top cell is `sidsm` (spice/sidsm.spice).
 | rst | in | active high for at least 4 periods, clears the register and starts both integrators from zero |
 | bs | out | bitstream, 1 when +FS is fed back, changes at phi2 fall |
 
+The decimator is `sinc3_decimator` (rtl/sinc3_decimator.sv).
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 10.24 MHz, rising at phi1 fall |
+| rst_n | in | reset, asserted asynchronously and released on a clock edge |
+| bs | in | the bitstream |
+| data[23:0] | out | two's complement word, +2^21 and -2^21 for +FS and -FS |
+| valid | out | one-cycle strobe at 80 kHz when data is new |
+
 ## Cells
 
 The leaf cells are xschem schematics and are edited in xschem. `make netlists` writes their
@@ -58,6 +68,8 @@ netlists into build/xschem/. The levels above them are hand-written SPICE.
 | integrator | spice/integrator.spice | S/H-A and S/H-B on one pair of X nodes, with the common-mode feedback from S/H-B |
 | steer | spice/steer.spice | NMOS pair that sends a current to a summing node in phi1 and to the dump node otherwise |
 | sidsm | spice/sidsm.spice | top cell: bias, clocks, both integrators, dac1 (four units), dac2 (one unit), dump, comparator, register (sg13g2_dfrbp_1) and DAC drivers |
+| sinc3_decimator | rtl/sinc3_decimator.sv | third-order CIC by 128 in wrap-around arithmetic, synthesised and routed through OpenROAD-flow-scripts (flow/) |
+| sidsm_model | model/sidsm_model.sv | real-number model of the modulator, with figures of its blocks read from a parameter file |
 
 The sample-and-hold has its own configuration, signoff/sample_hold.toml, whose schematic is
 build/sample_hold.spice: spice/sample_hold.spice followed by the fmc, cmff and xbias netlists.
@@ -152,8 +164,7 @@ The datasheet's plots are made from runs:
 
 runs sh_transfer at tt, ss_cold and ff_hot, one after the other (about 2 CPU-minutes each), and
 draws the S/H transfer error into doc/sh_transfer_error.png. It then runs model_sndr at tt and
-draws the model's output spectrum into doc/model_spectrum.png from its decimated words, and fails
-while that bench does not exist.
+draws the model's output spectrum into doc/model_spectrum.png from its decimated words.
 
 `make run` takes about 23 minutes, and the sign-off runs in `make check` about 87 minutes on
 8 cores.
@@ -187,6 +198,11 @@ row.
 | spice/ | sample_hold, integrator, the steering switches and the top level sidsm |
 | benches/ | one ngspice deck a bench |
 | scripts/measure.py | the figures that the benches' waveforms give (mean error, settling, resolve time, noise, start-up) |
+| scripts/modulator_dc.py, scripts/spice_run.py | the whole-circuit dc bench with the model beside it, and the decks of the command benches |
+| scripts/characterise.py, scripts/model_sndr.py | the model's block characterisation and its SNDR through the decimator |
+| scripts/decimator_sim.py, tb/ | the decimator's self-checking bench and reset test in Icarus, and the model's benches |
+| flow/ | the decimator's OpenROAD-flow-scripts configuration, the flow script and its timing script |
+| scripts/plots.py | the datasheet's plots (`make plots`) |
 | scripts/crossings.py, scripts/crossings.toml | the corner crossings and the runner behind `make crossings` |
 | layout/ | the S/H layout script, the EXTBlock step for its resistors and the picture script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
