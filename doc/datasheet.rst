@@ -272,9 +272,17 @@ the picture (scripts/plots.py). Over the ±90 uA of integrator 1 the error reach
 pin levels of ±67.5 and ±90 uA both sample 65 uA there, with 0.38 and 2.0 uA of error, although
 integrator 1's state reaches about ±90 uA in the loop with a 0.71 FS sine at its input.
 
-``make plots`` also draws the model's output spectrum at tt (doc/model_spectrum.png) from the
-decimated words of the model_sndr run. That bench does not exist yet, so the target stops there
-with an error and the spectrum is not part of this datasheet.
+Model output spectrum
+~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: model_spectrum.png
+
+The spectrum is that of the model at tt with its block figures from the schematic, through the
+RTL decimator, for 20 uA at 2.96875 kHz (8192 words after 64, four-term Blackman-Harris window).
+The run is ``signoff sim signoff/sidsm.toml model_sndr --corner tt`` at commit 0b9dde3, which
+gave 66.88 dB of SNDR in 20 kHz, and ``make plots`` makes the run and the picture. The floor is
+set by the noise that the model takes from the noise bench (6.90 nA in band), and a third
+harmonic shows at 8.9 kHz, about 80 dB below the signal.
 
 Changes from the 1.8 V design
 -----------------------------
