@@ -216,8 +216,8 @@ Drawn S/H loses about 5% of its signal
 --------------------------------------
 With the first drawing of the integrator-1 S/H (commit 10887fa), sh_transfer on the extracted
 cell gave 7.14, 6.20 and 6.38% over the three mismatch samples at tt, where the schematic gave
-0.034 to 0.056% (signoff sim on the circuit of commit dcf1e16). Every sample lost about 5% of the signal, so the wiring rather than mismatch is
-the suspect: x carried 292 fF against its 10 fF estimate and each memory gate about 300 fF. The
+0.034 to 0.056% (signoff sim on the circuit of commit dcf1e16). Every sample lost about 5% of
+the signal, so the wiring rather than mismatch is the suspect: x carried 292 fF against its 10 fF estimate and each memory gate about 300 fF. The
 next drawing moved the memory cascodes beside the memory pair and kept the two gate columns
 apart, which brought x to about 250 fF, nm from 200 to 72 fF and the gate coupling from 79 to
 35 fF by extraction. It was not simulated to the end (next entry), so the cause is still open.
@@ -231,3 +231,29 @@ levels in 24 CPU-minutes, on course for about 36, and a sign-off run allows 30 m
 now checked in signoff/sample_hold_drawn.toml (DRC, LVS, extraction and its fault), and the S/H
 rows stay on the schematic until the benches' other cells are drawn and the extracted cell runs
 in time.
+
+Decimator word wraps at full scale
+----------------------------------
+A CIC of order 3 by 128 with a 1-bit input is usually given 1 + 3 log2(128) = 22 bits. With bs
+mapped to +1 and -1 the gain is 2^21, so a stream of ones gives +2^21, which 22 bits of two's
+complement wrap to -2^21. The bench's all-ones case showed it. The integrators, comb delays and
+output register are 23 bits, and data is that register sign-extended to 24 bits.
+
+SNDR does not see a missing dac1 unit
+-------------------------------------
+With one of the four dac1 units removed (tests/faults/dac1_unit_missing.patch), dac1 feeds back
+20.95 uA and model_sndr still gives 65.16 dB at tt, above its 64 dB limit (signoff sim on a
+patched copy of commit 4d750cc). The 20 uA sine then sits at 0.95 of the smaller full scale,
+which the second-order loop still handles, and SNDR is blind to gain. The fault entry aimed at
+model_sndr is kept and listed as not caught. The model bench now also prints the tone's amplitude
+against 2^21 x 20/28 (model_sndr.gain_error_pct, own row model_gain at 1%), which moves by 33%
+under the same patch (dac1_unit_missing_gain).
+
+Model misses the gain error at ss_cold
+--------------------------------------
+At ss_cold and +0.25 of full scale the whole circuit reads a weighted mean of 0.2809 and the model
+0.2496, so agreement is 0.031 against 0.01 (modulator_dc, signoff sim at commit 0b9dde3). The
+whole circuit's error is a gain error of about 12%, seen at -0.25 as well. The model's block
+decks show a pin-path gain of 1.104 at ss_cold and 1.031 at tt, where the whole circuit reads
+within 0.001, so the pin path alone does not explain the loop's gain. The model takes the pins
+at unity, and the cause is open (signoff/pending, sidsm:spec:agreement).
