@@ -133,8 +133,9 @@ The rebuilt memory cell of commit 3410272 and its figures are described in doc/d
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, GNU make,
-Python 3 with its venv module, and `signoff`, the project's sign-off tool, on the PATH.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Icarus
+Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make, Python 3 with
+its venv module, and `signoff`, the project's sign-off tool, on the PATH.
 `signoff` judges every row of the specification; only a run whose last line is
 `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the rows
 listed in `signoff/pending`.
