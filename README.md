@@ -140,8 +140,9 @@ its venv module, and `signoff`, the project's sign-off tool, on the PATH.
 `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the rows
 listed in `signoff/pending`.
 
-The main job runs the whole modulator at the typical corner at +0.25 of full scale and prints
-the mean error and the analog power (0.0008 and 1.92 mW in the run above):
+The main job runs the whole modulator at the typical corner at +0.25 of full scale, and the
+model beside it with its block figures from the same corner, and prints the mean error, the
+analog power and the agreement of the two (0.0008, 1.92 mW and 0.0006 at commit 0b9dde3):
 
     make run
 
