@@ -3,9 +3,11 @@ noise: input-referred in-band noise of integrator 1, .noise estimate with kT/C f
 .include spice/steer.spice
 .include benches/fixture.sp
 
+* held states at ss_cold turn nan in gmin stepping unless newton steps are damped
+.option nodedamping
+
 * the states are set at the operating point: phi1 high, phi2 high, or reset
 .param phase_start=1n reset_release=1
-.csparam delta=1u
 
 * supplies and bias
 vavdd avdd 0 {vdd}
@@ -77,6 +79,9 @@ rholdbn xb.gn hbn 1e15 noisy=0
 set num_threads=1
 set wr_singlescale
 
+* no transient op, because 10 us leaves a gate held through 1g unsettled and hides a failed op
+optran 1 1 1 0 0 0
+
 * zero state of S/H-B: S/H-A reset, S/H-B sampling, pins and dac on the dump
 op
 let gate = v(xb.gp)
@@ -92,23 +97,20 @@ alter vholdbp dc=$holdbp
 alter vholdbn dc=$holdbn
 alter rholdbp resistance=1g
 alter rholdbn resistance=1g
-alter itestp dc=$&delta
-alter itestn dc=-$&delta
-op
-let gate = v(held_a)
-set plus_a = "$&gate"
-alter itestp dc=-$&delta
-alter itestn dc=$&delta
-op
-let gate = v(held_a)
-set minus_a = "$&gate"
-alter itestp dc=0
-alter itestn dc=0
 op
 let gate = v(xa.gp)
 set holdap = "$&gate"
 let gate = v(xa.gn)
 set holdan = "$&gate"
+
+* dc transfer from the differential test current, one side at a time
+* ops with the test current on do not converge at ss_cold, so tf takes the slope at zero
+tf v(held_a) itestp
+let gain = transfer_function
+set plus_a = "$&gain"
+tf v(held_a) itestn
+let gain = transfer_function
+set minus_a = "$&gain"
 noise v(held_a) itestp dec 10 1 100g
 let total = onoise_total
 set total_a = "$&total"
@@ -126,25 +128,19 @@ alter vholdap dc=$holdap
 alter vholdan dc=$holdan
 alter rholdap resistance=1g
 alter rholdan resistance=1g
-alter itestp dc=$&delta
-alter itestn dc=-$&delta
-op
-let gate = v(held_b)
-set plus_b = "$&gate"
-alter itestp dc=-$&delta
-alter itestn dc=$&delta
-op
-let gate = v(held_b)
-set minus_b = "$&gate"
-alter itestp dc=0
-alter itestn dc=0
+tf v(held_b) itestp
+let gain = transfer_function
+set plus_b = "$&gain"
+tf v(held_b) itestn
+let gain = transfer_function
+set minus_b = "$&gain"
 noise v(held_b) itestp dec 10 1 100g
 let total = onoise_total
 set total_b = "$&total"
 setplot previous
 
-let transfer_a = ($plus_a - $minus_a) / (2 * $&delta)
-let transfer_b = ($plus_b - $minus_b) / (2 * $&delta)
+let transfer_a = $plus_a - $minus_a
+let transfer_b = $plus_b - $minus_b
 set transfer_a = "$&transfer_a"
 set transfer_b = "$&transfer_b"
 setplot new

@@ -231,3 +231,36 @@ levels in 24 CPU-minutes, on course for about 36, and a sign-off run allows 30 m
 now checked in signoff/sample_hold_drawn.toml (DRC, LVS, extraction and its fault), and the S/H
 rows stay on the schematic until the benches' other cells are drawn and the extracted cell runs
 in time.
+
+Noise bench operating point at ss_cold
+--------------------------------------
+At ss_cold the noise bench stopped at its first operating point in the phi1 state, where S/H-B
+is held at its zero-state gates through 1 Gohm and the 1 uA test current is on at X. Dynamic
+gmin stepping, true gmin stepping and source stepping failed, every node was NaN at the end,
+and the transient op after them stopped with a time step too small. Every later op and noise
+analysis in that state failed the same way but one, which came through the transient op. Its
+result is wrong, because 10 us of transient leaves a gate held through 1 Gohm on 6.5 pF near
+0 V instead of the 0.5 V it is held at.
+
+The phi1 state converged at tt and ff_hot, and at ss_cold without the holds. With the holds
+and damped Newton steps (option nodedamping) it converged through gmin stepping at zero test
+current, but never with ±1 uA or ±0.1 uA on. More gmin or source steps, noopiter, itl1,
+itl2 = 200, gminfactor = 3, rshunt = 1e12, nodesets on every node taken from the converged
+state, and a .dc sweep of the test current from zero did not help.
+
+The bench now damps Newton steps, and it takes the transfer from the test current at X to the
+held value with tf at zero current, as the transfer from itestp less that from itestn, instead
+of the difference of two ops at ±1 uA. The transient op is turned off (optran 1 1 1 0 0 0), so a
+failed operating point stops the bench instead of giving a figure. `signoff sim
+signoff/sidsm.toml noise --corner CORNER` gave these figures:
+
+=========== ======================== ===================
+corner      inband_na before (nA)    inband_na now (nA)
+=========== ======================== ===================
+tt          6.895                    6.8948
+ss_cold     no figure                6.5936
+ff_hot      8.182                    8.1852
+=========== ======================== ===================
+
+At tt the sampled noise of S/H-A moved from 72.143 to 72.177 nA and that of S/H-B from 70.502
+to 70.462 nA. At ss_cold the figure misses the 6 nA row, as it does at the other corners.
