@@ -445,4 +445,28 @@ while the model takes the pins at unity.
 
 With one dac1 unit removed (tests/faults/dac1_unit_missing.patch, applied to a copy of commit
 4d750cc), dac1 falls to 20.95 uA and model_sndr gives 65.16 dB at tt, which is above the 64 dB
-limit, so the model does not catch this fault at tt.
+limit, so SNDR does not catch this fault. model_sndr therefore also prints gain_error_pct, the
+departure of the tone's amplitude (from its window lobe) from 2^21 x 20/28, which the own row
+model_gain holds to 1%. It gave 0.51% at tt (commit 0b9dde3), and the missing unit moves it by
+33%.
+
+At ss_cold the S/H passes no more than about 67 uA, so the cubic fitted over +-100 uA comes out
+expanding (c3 = +7.0e6 A^-2) and the model's integrator 1 runs away, with every word at -2^21
+(signoff sim at commit 8d67f89). The model needs the cell's range as a figure of its own before
+it can stand for that corner.
+
+Agreement
+~~~~~~~~~
+
+modulator_dc is a command bench (scripts/modulator_dc.py). It completes benches/modulator_dc.sp
+with the corner's header and cells, runs the whole circuit for 263 periods, and takes the
+triangular-weighted mean of the 256 bits after reset. Then, without mismatch, it characterises
+the dc subset at the same corner, runs the model at the same input for the same 256 bits, and
+prints agreement, the difference of the two weighted means. In a mismatch sample the block decks
+draw other values than the whole circuit does, so the model is not run there and agreement is
+judged at the three corners without mismatch. The dc subset adds about 2 CPU-minutes to a
+whole-circuit run of 20 or more. At tt and +0.25 of full scale the transistors give 0.25085 and
+the model 0.25024 (agreement 0.0006, ``make run`` at commit 255a75e). At ss_cold the transistors
+give 0.2809 and the model 0.2496 (agreement 0.031, signoff sim at commit 0b9dde3). The whole
+circuit's gain error at ss_cold is not in the model's block figures (doc/failures.rst, Model
+misses the gain error at ss_cold).
