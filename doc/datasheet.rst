@@ -168,7 +168,9 @@ ff_hot  ff      1.32 V 85 C   bcs
 Each entry is the worst over the row's inputs at that corner, and at tt also over three
 fixed-seed mismatch samples where the row has them. Unless the row says otherwise, a figure comes
 from the schematic (leaf cells with the kit's junction areas and estimated wire loads) in the
-sign-off run of ``.ci/run`` on a clean clone of commit 8143e6a, configuration sidsm. Rows marked
+sign-off run of ``.ci/run`` on a clean clone of commit bf53665, configuration sidsm. Model
+figures come from the real-number model with its block figures simulated on the same schematic
+at the same corner. Rows marked
 (own) are the project's own rows, which the specification does not set. A stretch row gates
 nothing.
 
@@ -182,18 +184,19 @@ nothing.
    "sh_transmission", "sh_transfer.error_pct over ±20 uA, extracted S/H", "0.5% max", "0.025", "0.074", "0.0013", "schematic", "met on the schematic, not measured on the extracted layout"
    "sh_settling", "sh_step.settle_ns, extracted S/H", "40 ns max", "1000", "1000", "1000", "schematic", "missed at every corner, not measured on the extracted layout"
    "quantizer_resolve", "quantizer.resolve_ns, ±200 nA", "20 ns max", "0.86", "1.07", "0.79", "schematic", "met"
-   "noise", "noise.inband_na, estimate from .noise with kT/C folding", "6 nA max", "6.90", "", "8.18", "schematic", "missed, not measured at ss_cold"
-   "noise_stretch", "noise.inband_na (stretch)", "4 nA max", "6.90", "", "8.18", "schematic", "missed, not measured at ss_cold"
+   "noise", "noise.inband_na, estimate from .noise with kT/C folding", "6 nA max", "6.89", "6.59", "8.19", "schematic", "missed at every corner"
+   "noise_stretch", "noise.inband_na (stretch)", "4 nA max", "6.89", "6.59", "8.19", "schematic", "missed at every corner"
    "fmc_stability", "fmc_loop.phase_margin_deg", "60 deg min", "65.0", "54.7", "52.6", "schematic", "missed at ss_cold and ff_hot"
    "bias_startup", "bias_startup.settle_us, 10 ns and 10 us ramps", "5 us max", "2.28", "5.87", "1.70", "schematic", "missed at ss_cold (10 us ramp)"
-   "model_sndr", "model_sndr.sndr_db, 20 uA at 2.96875 kHz", "64 dB min", "", "", "", "model", "not measured in the sign-off run of commit 8143e6a"
-   "model_sndr_stretch", "model_sndr.sndr_db (stretch)", "69 dB min at tt", "", "", "", "model", "not measured in the sign-off run of commit 8143e6a"
-   "agreement", "modulator_dc.agreement at -0.25, 0, +0.25 FS", "0.01 max", "", "", "", "model and schematic", "not measured in the sign-off run of commit 8143e6a"
-   "decimator_bench", "decimator_bench.failures", "0 max", "", "", "", "RTL", "not measured in the sign-off run of commit 8143e6a"
-   "decimator_reset", "decimator_reset.unknown_outputs", "0 max", "", "", "", "RTL", "not measured in the sign-off run of commit 8143e6a"
-   "flow_setup", "decimator_flow.setup_slack_ns, slow and fast, 5% derate", "0 ns min", "", "", "", "routed decimator", "not measured in the sign-off run of commit 8143e6a"
-   "flow_hold", "decimator_flow.hold_slack_ns, slow and fast, 5% derate", "0 ns min", "", "", "", "routed decimator", "not measured in the sign-off run of commit 8143e6a"
-   "flow_route", "decimator_flow.route_violations", "0 max", "", "", "", "routed decimator", "not measured in the sign-off run of commit 8143e6a"
+   "model_sndr", "model_sndr.sndr_db, 20 uA at 2.96875 kHz", "64 dB min", "66.91", "", "65.20", "model", "met at tt and ff_hot, not measured at ss_cold (the model runs away there)"
+   "model_sndr_stretch", "model_sndr.sndr_db (stretch)", "69 dB min at tt", "66.91", "", "", "model", "missed"
+   "agreement", "modulator_dc.agreement at -0.25, 0, +0.25 FS", "0.01 max", "0.0006", "0.0319", "0.0007", "model and schematic", "missed at ss_cold"
+   "decimator_bench", "decimator_bench.failures", "0 max", "0", "", "", "RTL", "met"
+   "decimator_reset", "decimator_reset.unknown_outputs", "0 max", "0", "", "", "RTL", "met"
+   "flow_setup", "decimator_flow.setup_slack_ns, slow and fast, 5% derate", "0 ns min", "19.07", "", "", "routed decimator", "met"
+   "flow_hold", "decimator_flow.hold_slack_ns, slow and fast, 5% derate", "0 ns min", "0.195", "", "", "routed decimator", "met"
+   "flow_route", "decimator_flow.route_violations", "0 max", "0", "", "", "routed decimator", "met"
+   "model_gain (own)", "model_sndr.gain_error_pct against 2^21 x 20/28", "1% max", "0.51", "", "0.65", "model", "met at tt and ff_hot, not measured at ss_cold"
    "fmc_rin (own)", "fmc_loop.rin_ohm", "30 ohm max", "30.7", "24.8", "74.0", "schematic", "missed at tt and ff_hot"
    "dac_full_scale (own)", "dac.fs_error_pct against 2 iref", "1% max", "0.26", "0.37", "0.10", "schematic", "met"
    "dac_compliance (own)", "dac.compliance_pct at vx ± 50 mV", "0.1% max", "0.101", "0.088", "0.104", "schematic", "missed at tt and ff_hot"
@@ -201,25 +204,27 @@ nothing.
 
 Notes on the table:
 
-- The noise row has no value in that run as a whole, because the noise bench's operating point
-  fails at ss_cold (transient operating point, time step too small). Its tt and ff_hot figures
-  are those that the run's own noise runs printed at those corners. Noise is an estimate from .noise with
-  kT/C folding, because ngspice has no periodic noise analysis and its devices are silent in
-  transient.
+- Noise is an estimate from .noise with kT/C folding, because ngspice has no periodic noise
+  analysis and its devices are silent in transient.
+- model_sndr and model_gain have no value in that run as a whole, because the model's run at
+  ss_cold stops. Their tt and ff_hot figures are those that the run's own model_sndr runs printed.
+  At ss_cold the integrator-1 S/H passes no more than about 67 uA, the cubic fitted over ±100 uA
+  comes out expanding, and the model's integrator 1 runs away, so no tone is found.
+- The decimator rows are judged once. The benches are logic simulations, and the flow times the
+  routed decimator at the slow and fast Liberty corners with a 5% derate in one run.
 - sh_settling prints 1000 when the held charge never enters the 0.1% band within its phase. At
   the end of the phase at tt the first-cut cell is still 0.52% (the -20 to +20 uA step), 5.1%
   (the 48 uA steps to ±89 uA) and 15% (integrator 2) from its final value.
 - The sample-and-hold's own configuration (sample_hold) judges sh_transmission with three
-  mismatch samples at tt. In the sign-off run of commit 8143e6a the schematic gave 0.13, 0.20
-  and 0.24%, which meets the row.
+  mismatch samples at tt, and meets it on the schematic (see the sign-off run for the three
+  samples).
 - Both S/H rows are specified on the extracted cell, and neither has been measured there. The
   extracted cell holds 719 transistors (one a finger) against the schematic's 69, and an
   extracted sh_transfer run at tt was on course for about 36 CPU-minutes against the 30 that a
   run may take. The one extracted run that finished, on the layout of commit 10887fa, gave 6.2 to
   7.1% at tt over three mismatch samples. Every sample lost about 5% of the signal, and the
   wiring on the X node is the suspect. The later layout has not been simulated.
-- The model and decimator rows have no bench in commit 8143e6a. Every row that is not met stands
-  in signoff/pending with its reason.
+- Every row that is not met stands in signoff/pending with its reason.
 
 At tt and +0.25 FS the avdd current of 1602 uA (1.92 mW) splits as follows (modulator_dc, same
 run):

@@ -84,13 +84,15 @@ keeps the first-cut cell.
 ## Results
 
 The top level carries the first-cut memory cell with the overlapping steering phases. Every
-figure is from the schematic: leaf cells with the kit's junction areas and estimated wire loads.
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit 8143e6a. The
-noise row has no value there because its ss_cold run fails, so its tt and ff_hot figures are
-read from the logs of that run's own noise runs. Each entry is the worst over
-the row's inputs at that corner, and at tt also over the three fixed-seed mismatch samples where
-the row has them. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors and
-capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` are not met yet.
+transistor figure is from the schematic: leaf cells with the kit's junction areas and estimated
+wire loads. Model figures come from the real-number model with its block figures simulated on
+the same schematic at the same corner. The figures come from the sign-off run of `.ci/run` on a
+clean clone of commit bf53665. Rows with no value there (model_sndr and model_gain, whose
+ss_cold run stops) take their tt and ff_hot figures from the logs of that run's own model_sndr
+runs. Each entry is the worst over the row's inputs at that corner, and at tt also over the three
+fixed-seed mismatch samples where the row has them. The corners are tt (1.2 V, 27 C), ss_cold
+(ss, 1.14 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in
+`signoff/pending` are not met yet.
 
 | row | bench.figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -100,20 +102,32 @@ capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` ar
 | sh_transmission | sh_transfer.error_pct | 0.5% max | 0.025 | 0.074 | 0.0013 | met on the schematic |
 | sh_settling | sh_step.settle_ns | 40 ns max | 1000 | 1000 | 1000 | missed (the band is never entered) |
 | quantizer_resolve | quantizer.resolve_ns | 20 ns max | 0.86 | 1.07 | 0.79 | met |
-| noise | noise.inband_na | 6 nA max (4 stretch) | 6.90 | not measured | 8.18 | missed |
+| noise | noise.inband_na | 6 nA max (4 stretch) | 6.89 | 6.59 | 8.19 | missed |
 | fmc_stability | fmc_loop.phase_margin_deg | 60 deg min | 65.0 | 54.7 | 52.6 | missed at ss_cold and ff_hot |
 | bias_startup | bias_startup.settle_us, 10 ns and 10 us ramps | 5 us max | 2.28 | 5.87 | 1.70 | missed at ss_cold, 10 us ramp |
+| model_sndr | model_sndr.sndr_db (model) | 64 dB min (69 stretch at tt) | 66.91 | not measured | 65.20 | met at tt and ff_hot, no figure at ss_cold |
+| agreement | modulator_dc.agreement (model against schematic) | 0.01 max | 0.0006 | 0.0319 | 0.0007 | missed at ss_cold |
+| decimator_bench | decimator_bench.failures (RTL) | 0 max | 0 | | | met |
+| decimator_reset | decimator_reset.unknown_outputs (RTL) | 0 max | 0 | | | met |
+| flow_setup | decimator_flow.setup_slack_ns, slow and fast, 5% derate | 0 ns min | 19.07 | | | met |
+| flow_hold | decimator_flow.hold_slack_ns, slow and fast, 5% derate | 0 ns min | 0.195 | | | met |
+| flow_route | decimator_flow.route_violations | 0 max | 0 | | | met |
+| model_gain (own) | model_sndr.gain_error_pct (model) | 1% max | 0.51 | not measured | 0.65 | met at tt and ff_hot, no figure at ss_cold |
 | fmc_rin (own) | fmc_loop.rin_ohm | 30 ohm max | 30.7 | 24.8 | 74.0 | missed at tt and ff_hot |
 | dac_full_scale (own) | dac.fs_error_pct | 1% max | 0.26 | 0.37 | 0.10 | met |
 | dac_compliance (own) | dac.compliance_pct | 0.1% max | 0.101 | 0.088 | 0.104 | missed at tt and ff_hot |
 | pin_swing (own) | modulator_dc.pin_swing_mv | 20 mV max | 35.8 | 90.6 | 104.0 | missed |
 
+The decimator rows are judged once: the benches are logic simulations, and the flow times its
+own slow and fast Liberty corners. At ss_cold the integrator-1 S/H passes no more than about
+67 uA, the cubic that the model fits over +-100 uA comes out expanding, and the model's
+integrator 1 runs away, so model_sndr finds no tone and stops.
+
 sh_transfer also prints the error over integrator 1's +-90 uA: 0.085% at tt, 2.2% at ss_cold and
 0.025% at ff_hot. sh_step reads the held charge on the memory capacitors against the final value
 of a window four phases long; at the end of the phase the first-cut cell is still 0.52% (the
--20 to +20 uA step), 5.1% (the 48 uA steps) and 15% (integrator 2) from it at tt. At ss_cold the
-noise bench's operating point fails, so that corner has no figure. At tt and +0.25 of full scale
-the avdd current splits as follows (modulator_dc, same run as the table):
+-20 to +20 uA step), 5.1% (the 48 uA steps) and 15% (integrator 2) from it at tt. At tt and
++0.25 of full scale the avdd current splits as follows (modulator_dc, same run as the table):
 
 | block | avdd current (uA) |
 |---|---|
@@ -142,7 +156,7 @@ listed in `signoff/pending`.
 
 The main job runs the whole modulator at the typical corner at +0.25 of full scale, and the
 model beside it with its block figures from the same corner, and prints the mean error, the
-analog power and the agreement of the two (0.0008, 1.92 mW and 0.0006 at commit 0b9dde3):
+analog power and the agreement of the two (0.0008, 1.92 mW and 0.0006 in the run above):
 
     make run
 
@@ -224,6 +238,7 @@ the whole of `.ci/run`; on a machine with 2 cores CI would not fit in two hours,
 
 ## Status
 
-The modulator is built with its first-cut memory cell. The rebuilt memory cell, the drawn S/H, the
-decimator, the model and the datasheet are not in the top level, and they stand in
-`signoff/pending` with every row that is not met yet.
+The modulator is built with its first-cut memory cell, together with the sinc3 decimator, the
+real-number model with its characterisation, and the datasheet. The rebuilt memory cell is not
+in the top level, and the drawn S/H passes DRC and LVS but its extracted rows are not run. Every
+row that is not met stands in `signoff/pending` with its reason.
