@@ -447,8 +447,9 @@ With one dac1 unit removed (tests/faults/dac1_unit_missing.patch, applied to a c
 4d750cc), dac1 falls to 20.95 uA and model_sndr gives 65.16 dB at tt, which is above the 64 dB
 limit, so SNDR does not catch this fault. model_sndr therefore also prints gain_error_pct, the
 departure of the tone's amplitude (from its window lobe) from 2^21 x 20/28, which the own row
-model_gain holds to 1%. It gave 0.51% at tt (commit 0b9dde3), and the missing unit moves it by
-33%.
+model_gain holds to 1%. It gave 0.51% at tt (commit 0b9dde3), and 32.58% with the missing unit
+(signoff sim on a patched copy of commit 817d218). Because model_gain has no figure at ss_cold,
+signoff counts the row as failing without the fault, so neither fault entry counts as caught yet.
 
 At ss_cold the S/H passes no more than about 67 uA, so the cubic fitted over +-100 uA comes out
 expanding (c3 = +7.0e6 A^-2) and the model's integrator 1 runs away, with every word at -2^21

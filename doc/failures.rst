@@ -246,8 +246,12 @@ With one of the four dac1 units removed (tests/faults/dac1_unit_missing.patch), 
 patched copy of commit 4d750cc). The 20 uA sine then sits at 0.95 of the smaller full scale,
 which the second-order loop still handles, and SNDR is blind to gain. The fault entry aimed at
 model_sndr is kept and listed as not caught. The model bench now also prints the tone's amplitude
-against 2^21 x 20/28 (model_sndr.gain_error_pct, own row model_gain at 1%), which moves by 33%
-under the same patch (dac1_unit_missing_gain).
+against 2^21 x 20/28 (model_sndr.gain_error_pct, own row model_gain at 1%), which goes from
+0.51% to 32.58% at tt under the same patch (signoff sim on a patched copy of commit 817d218). The
+sign-off run of commit bf53665 still failed its faults check: model_gain has no figure at
+ss_cold, where the model runs away, so signoff counts the row as failing without the fault and
+the entry dac1_unit_missing_gain as unable to catch it. Both entries stand in signoff/pending
+until the model holds at ss_cold.
 
 Model misses the gain error at ss_cold
 --------------------------------------

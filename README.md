@@ -182,7 +182,7 @@ runs sh_transfer at tt, ss_cold and ff_hot, one after the other (about 2 CPU-min
 draws the S/H transfer error into doc/sh_transfer_error.png. It then runs model_sndr at tt and
 draws the model's output spectrum into doc/model_spectrum.png from its decimated words.
 
-`make run` takes about 23 minutes, and the sign-off runs in `make check` about 87 minutes on
+`make run` takes about 25 minutes, and the sign-off runs in `make check` about 92 minutes on
 8 cores.
 
 The Python packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib, from PyPI) are installed
@@ -227,14 +227,15 @@ row.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 8143e6a with 8 cores took 87 minutes of wall time and
-579 CPU-minutes, nearly all of it in the sidsm sign-off run (83 minutes). A whole-circuit run
-(modulator_dc, 263 periods) took up to about 31 CPU-minutes in that run (ff_hot, +0.25 of full
-scale), where several ran at once, and 20 to 25 in the previous round. The short benches take 1 to 2 CPU-minutes each
-at one corner, bias_startup about 14 a case, the sample-and-hold run 2.3 minutes of wall time and
-the drawn cell's checks under a minute. The aim is 8 CPU-minutes a whole-circuit run and 150 for
-the whole of `.ci/run`; on a machine with 2 cores CI would not fit in two hours, which
-`signoff/pending` lists (run_time), with the attempts at a faster run in doc/failures.rst.
+`.ci/run` on a clean clone of commit bf53665 with 8 cores took 92 minutes of wall time and
+614 CPU-minutes, nearly all of it in the sidsm sign-off run (81 minutes for its rows and 8.5 for
+its faults). A whole-circuit run (modulator_dc, 263 periods) takes 20 to 31 CPU-minutes, and the
+model's dc characterisation adds about 2 to each run without mismatch. The short benches take 1
+to 2 CPU-minutes each at one corner, bias_startup about 14 a case, model_sndr about 5 a corner,
+the decimator's flow about 4, the sample-and-hold run 2 minutes of wall time and the drawn cell's
+checks under a minute. The aim is 8 CPU-minutes a whole-circuit run and 150 for the whole of
+`.ci/run`. On a machine with 2 cores CI would not fit in two hours, which `signoff/pending` lists
+(run_time), with the attempts at a faster run in doc/failures.rst.
 
 ## Status
 
