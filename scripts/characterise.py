@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -245,12 +246,7 @@ wrdata comparator.txt v(out) v(phi2)
 
 def noise_deck(header, netlist):
     """The noise bench with the kit and cells of this corner, writing into its run folder."""
-    path = os.path.join(ROOT, "benches", "noise.sp")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    body = [line.replace(".include spice/", f".include {ROOT}/spice/")
-                .replace(".include benches/", f".include {ROOT}/benches/") for line in lines[1:]]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    return spice_run.complete_deck(os.path.join(ROOT, "benches", "noise.sp"), header, netlist)
 
 
 def dac_instances(path=None):
