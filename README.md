@@ -229,8 +229,9 @@ row.
 
 `.ci/run` on a clean clone of commit bf53665 with 8 cores took 92 minutes of wall time and
 614 CPU-minutes, nearly all of it in the sidsm sign-off run (81 minutes for its rows and 8.5 for
-its faults). A whole-circuit run (modulator_dc, 263 periods) takes 20 to 31 CPU-minutes, and the
-model's dc characterisation adds about 2 to each run without mismatch. The short benches take 1
+its faults). A whole-circuit run (modulator_dc, 263 periods) took 20 to 31 CPU-minutes in the runs of
+commit 8143e6a and before (not timed in this one), and the model's dc characterisation adds about
+2 to each run without mismatch (113 to 135 CPU-seconds in `signoff sim` at tt and ss_cold). The short benches take 1
 to 2 CPU-minutes each at one corner, bias_startup about 14 a case, model_sndr about 5 a corner,
 the decimator's flow about 4, the sample-and-hold run 2 minutes of wall time and the drawn cell's
 checks under a minute. The aim is 8 CPU-minutes a whole-circuit run and 150 for the whole of
