@@ -213,6 +213,8 @@ row.
 | xschem/ | leaf cells: fmc, cmff, xbias, dac_unit, dump, comparator, bias, clockgen |
 | spice/ | sample_hold, integrator, the steering switches and the top level sidsm |
 | benches/ | one ngspice deck a bench |
+| rtl/ | the sinc3 decimator |
+| model/ | the real-number model of the modulator |
 | scripts/measure.py | the figures that the benches' waveforms give (mean error, settling, resolve time, noise, start-up) |
 | scripts/modulator_dc.py, scripts/spice_run.py | the whole-circuit dc bench with the model beside it, and the decks of the command benches |
 | scripts/characterise.py, scripts/model_sndr.py | the model's block characterisation and its SNDR through the decimator |
@@ -223,7 +225,7 @@ row.
 | layout/ | the S/H layout script, the EXTBlock step for its resistors and the picture script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design, design review, the review of the rebuilt memory cell, and design failures |
+| doc/ | datasheet and its plots, design, design review, the review of the rebuilt memory cell, and design failures |
 
 ## Run time
 
