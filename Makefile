@@ -24,7 +24,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/bench/dump_open.spice
 
 # many xschem runs may start at once under make -j, so keep undo in memory
 build/xschem/%.spice: xschem/%.sch
@@ -32,6 +32,13 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# the dump with its output devices' gates (node sg) on a port of their own, so that the
+# loop-gain bench can open the loop there
+build/bench/dump_open.spice: build/xschem/dump.spice
+	@mkdir -p build/bench
+	sed -e 's/^\.subckt dump /.subckt dump_open sg sgl /' -e '/^XM[78] /s/ sg / sgl /' $< > $@
+	@test $$(grep -c ' sgl ' $@) -eq 3 || { echo "dump_open: the sg gates were not found"; rm -f $@; exit 1; }
 
 build/sample_hold.spice: spice/sample_hold.spice build/xschem/fmc.spice build/xschem/cmff.spice build/xschem/xbias.spice
 	cat $^ > $@

@@ -63,7 +63,8 @@ xdac1d avdd 0 d1p d1n d db vbn vbcn vbp vbcp dac_unit
 bheld_a held_a 0 v = v(xa.gp) - v(xa.xp.nz) - v(xa.gn) + v(xa.xn.nz)
 bheld_b held_b 0 v = v(xb.gp) - v(xb.xp.nz) - v(xb.gn) + v(xb.xn.nz)
 
-* test current at X for the transfer; holding gates tied through noiseless resistors
+* test current at X for the transfer; the holding S/H's gates are tied to their sampled
+* levels through noiseless 1 ohm resistors, since any larger value lets them sag off J
 itestp 0 xp dc 0 ac 1
 itestn 0 xn dc 0
 vholdap hap 0 0
@@ -78,6 +79,7 @@ rholdbn xb.gn hbn 1e15 noisy=0
 .control
 set num_threads=1
 set wr_singlescale
+set filetype=binary
 
 * no transient op, because 10 us leaves a gate held through 1g unsettled and hides a failed op
 optran 1 1 1 0 0 0
@@ -95,13 +97,19 @@ alterparam phase_start = -20n
 reset
 alter vholdbp dc=$holdbp
 alter vholdbn dc=$holdbn
-alter rholdbp resistance=1g
-alter rholdbn resistance=1g
+alter rholdbp resistance=1
+alter rholdbn resistance=1
 op
 let gate = v(xa.gp)
 set holdap = "$&gate"
 let gate = v(xa.gn)
 set holdan = "$&gate"
+let cell = @n.xa.xp.xmm.nsg13_lv_nmos[ids] * 1e6
+echo "cell_ap_ua = $&cell"
+let cell = @n.xa.xn.xmm.nsg13_lv_nmos[ids] * 1e6
+echo "cell_an_ua = $&cell"
+let cell = @n.xa.xp.xmj.nsg13_lv_pmos[ids] * 1e6
+echo "j_a_ua = $&cell"
 
 * dc transfer from the differential test current, one side at a time
 * ops with the test current on do not converge at ss_cold, so tf takes the slope at zero
@@ -111,10 +119,11 @@ set plus_a = "$&gain"
 tf v(held_a) itestn
 let gain = transfer_function
 set minus_a = "$&gain"
-noise v(held_a) itestp dec 10 1 100g
+noise v(held_a) itestp dec 10 1 100g 1
 let total = onoise_total
 set total_a = "$&total"
 setplot previous
+write noise_devices_a.raw
 
 * continuous part, in the same state
 noise v(continuous) vmeterp dec 10 1 100k
@@ -126,18 +135,26 @@ alterparam phase_start = -70n
 reset
 alter vholdap dc=$holdap
 alter vholdan dc=$holdan
-alter rholdap resistance=1g
-alter rholdan resistance=1g
+alter rholdap resistance=1
+alter rholdan resistance=1
+op
+let cell = @n.xb.xp.xmm.nsg13_lv_nmos[ids] * 1e6
+echo "cell_bp_ua = $&cell"
+let cell = @n.xb.xn.xmm.nsg13_lv_nmos[ids] * 1e6
+echo "cell_bn_ua = $&cell"
+let cell = @n.xb.xp.xmj.nsg13_lv_pmos[ids] * 1e6
+echo "j_b_ua = $&cell"
 tf v(held_b) itestp
 let gain = transfer_function
 set plus_b = "$&gain"
 tf v(held_b) itestn
 let gain = transfer_function
 set minus_b = "$&gain"
-noise v(held_b) itestp dec 10 1 100g
+noise v(held_b) itestp dec 10 1 100g 1
 let total = onoise_total
 set total_b = "$&total"
 setplot previous
+write noise_devices_b.raw
 
 let transfer_a = $plus_a - $minus_a
 let transfer_b = $plus_b - $minus_b

@@ -4,6 +4,7 @@
 import argparse
 import glob
 import os
+import re
 import sys
 
 import numpy as np
@@ -331,6 +332,182 @@ def startup_settle(reference, ramp, ramp_end, currents, nodes, level="v(vx)",
     return float(settled - ramp_end)
 
 
+def held_steps(wave, held_p, held_n, phase="v(phi1)", before=1e-9):
+    """Held differential current at the end of each phase pulse and its change a period."""
+    for name in (held_p, held_n, phase):
+        if name not in wave:
+            raise MeasureError(f"vector {name} missing")
+    time = wave["time"]
+    supply = np.max(wave[phase])
+    if supply <= 0.5:
+        raise MeasureError(f"{phase} never goes high")
+    falls = crossings(time, wave[phase], supply / 2, rising=False) - before
+    falls = falls[falls > time[0]]
+    held = np.array([value_at(time, wave[held_p] - wave[held_n], t) for t in falls])
+    return held, np.diff(held)
+
+
+def largest_step(steps, last):
+    if len(steps) < last:
+        raise MeasureError(f"only {len(steps)} periods, {last} needed")
+    return float(np.max(np.abs(steps[-last:])))
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file with real values."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: no variable or point count") from error
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path}: complex values")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    if start is None or len(header) < start + count:
+        raise MeasureError(f"{path}: fewer variable names than {count}")
+    names = []
+    for line in header[start:start + count]:
+        name = line.split()[1]
+        if name[:2] in ("v(", "i(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if len(values) != count * points:
+        raise MeasureError(f"{path}: {len(values)} values, expected {count * points}")
+    values = values.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: non-finite values")
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def power_law_integral(frequency, density):
+    """Integral of density squared over frequency, with a power law between points."""
+    power = np.asarray(density, dtype=float) ** 2
+    total = 0.0
+    for f0, f1, p0, p1 in zip(frequency[:-1], frequency[1:], power[:-1], power[1:]):
+        if p0 <= 0 or p1 <= 0 or f0 <= 0:
+            total += 0.5 * (p0 + p1) * (f1 - f0)
+            continue
+        exponent = np.log(p1 / p0) / np.log(f1 / f0)
+        if abs(exponent + 1) < 1e-9:
+            total += p0 * f0 * np.log(f1 / f0)
+        else:
+            total += p0 * f0 / (exponent + 1) * ((f1 / f0) ** (exponent + 1) - 1)
+    return float(total)
+
+
+def device_noise(spectrum):
+    """Integrated output noise power of each device in a noise spectrum.
+
+    ngspice names each device's total onoise_<device> and each of its sources
+    onoise_<device>_<source>, so a name that extends another by _ is a source.
+    """
+    if "frequency" not in spectrum:
+        raise MeasureError("no frequency vector")
+    frequency = spectrum["frequency"]
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies do not increase")
+    names = sorted(name[len("onoise_"):] for name in spectrum
+                   if name.startswith("onoise_") and name != "onoise_spectrum")
+    devices = []
+    for name in names:
+        if not devices or not name.startswith(devices[-1] + "_"):
+            devices.append(name)
+    if not devices:
+        raise MeasureError("no device noise in the spectrum")
+    return {device: power_law_integral(frequency, spectrum["onoise_" + device]) for device in devices}
+
+
+def instance_path(device):
+    """Instance path of a kit primitive: n.xa.xp.xmm.nsg13_lv_nmos becomes xa.xp.xmm."""
+    parts = device.split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:-1] if len(parts) > 2 else parts[1:]
+    return ".".join(parts)
+
+
+# noise groups of the cell under test ({self}) and the holding S/H ({other})
+NOISE_GROUPS = (
+    ("memory", r"{self}\.x[pn]\.(xmm|xmcs|xms|xmsd|xcm)$"),
+    ("zero_resistor", r"{self}\.x[pn]\.(xrz|xmz|xmhp|xmhn)$"),
+    ("amplifier_pair", r"{self}\.x[pn]\.(xm1|xm2|xmt1|xmt2|xrt1|xrt2|xmrf|xmfn|xmfp)$"),
+    ("loads_mirrors", r"{self}\.x[pn]\.(xmn1|xmn2|xmc1|xmc2)$"),
+    ("holding_sh", r"({other}\..*|xcm[pn])$"),
+    ("j_source", r"{self}\.(x[pn]\.(xmj|xrj)|xbias\..*|xc[12])$"),
+    ("dac_pins_bias", r"(xdac1.*|xd1[pn]|xpin[pn]|xmd.*|rin[pn]|rref|xbias\..*|xdump\..*|xclock\..*)$"),
+)
+
+
+def group_noise(powers, cell, other):
+    """Output noise power by group; devices that no group names fall into other."""
+    patterns = [(group, re.compile(pattern.format(self=cell, other=other)))
+                for group, pattern in NOISE_GROUPS]
+    groups = {group: 0.0 for group, _ in NOISE_GROUPS}
+    groups["other"] = 0.0
+    for device, power in powers.items():
+        path = instance_path(device)
+        for group, pattern in patterns:
+            if pattern.match(path):
+                groups[group] += power
+                break
+        else:
+            groups["other"] += power
+    return groups
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Return ratio from Middlebrook's double injection at one break point.
+
+    voltage_ratio is -v(driven)/v(load) with the series source active, current_ratio
+    i(driven)/i(load) with the shunt source active, both currents flowing from the
+    injection node into their side.
+    """
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, loop):
+    """Worst phase margin over every unity-gain crossing of a return ratio.
+
+    The return ratio of a negative-feedback loop starts within 135 deg of zero phase at the
+    lowest frequency; one near 180 deg is positive feedback and is refused.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies do not increase")
+    if not np.all(np.isfinite(loop)):
+        raise MeasureError("non-finite loop gain")
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) > np.radians(135):
+        raise MeasureError("the loop is positive feedback at the lowest frequency")
+    magnitude = np.log(np.abs(loop))
+    index = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
+    if len(index) == 0:
+        raise MeasureError("the loop gain never crosses unity")
+    margins, crossovers = [], []
+    for k in index:
+        share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        crossovers.append(np.exp(np.log(frequency[k]) + share * np.log(frequency[k + 1] / frequency[k])))
+        margins.append(180 + np.degrees(phase[k] + share * (phase[k + 1] - phase[k])))
+    worst = int(np.argmin(margins))
+    return float(margins[worst]), float(crossovers[worst])
+
+
 SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -474,6 +651,62 @@ def command_startup(args):
         print(f"settle_us = {seconds * 1e6:.4f}")
 
 
+def command_loop_step(args):
+    (path,) = resolve_paths([args.file])
+    wave = read_wrdata(path)
+    held, steps = held_steps(wave, "i(vmbp)", "i(vmbn)")
+    for index, step in enumerate(steps[-args.last:]):
+        print(f"# period {len(steps) - args.last + index + 1}: held {held[len(held) - args.last + index] * 1e6:.4f} uA,"
+              f" step {step * 1e6:.4f} uA")
+    print(f"step_ua = {largest_step(steps, args.last) * 1e6:.4f}")
+
+
+def command_breakdown(args):
+    (summary_path,) = resolve_paths([args.summary])
+    summary = read_columns(summary_path, 2)[:, 1]
+    if len(summary) != 2 * len(args.cells):
+        raise MeasureError(f"{summary_path}: needs a total and a transfer for each of {len(args.cells)} cells")
+    rows = []
+    for index, (raw, cell) in enumerate(zip(args.spectra, args.cells)):
+        (raw_path,) = resolve_paths([raw])
+        others = [name for name in args.cells if name != cell]
+        if len(others) != 1:
+            raise MeasureError("exactly two cells are needed")
+        total, transfer = summary[2 * index], summary[2 * index + 1]
+        if transfer == 0:
+            raise MeasureError(f"{summary_path}: zero transfer")
+        groups = group_noise(device_noise(read_raw(raw_path)), cell, others[0])
+        whole = sum(groups.values())
+        if whole <= 0:
+            raise MeasureError(f"{raw_path}: no noise power")
+        # each group's share of ngspice's own integral, input-referred like the total
+        sampled = abs(total / transfer)
+        rows.append({group: sampled * np.sqrt(power / whole) for group, power in groups.items()})
+        rows[-1]["total"] = sampled
+    output = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.output)
+    with open(output, "w") as handle:
+        handle.write("group " + " ".join(f"{cell}_na" for cell in args.cells) + "\n")
+        for group in rows[0]:
+            handle.write(group + " " + " ".join(f"{row[group] * 1e9:.3f}" for row in rows) + "\n")
+    for cell, row in zip(args.cells, rows):
+        for group, value in row.items():
+            if group != "total":
+                print(f"{cell}_{group}_na = {value * 1e9:.4f}")
+
+
+def command_margin(args):
+    worst = None
+    for path in resolve_paths(args.files):
+        name = os.path.splitext(os.path.basename(path))[0]
+        data = read_columns(path, 5)
+        loop = double_injection(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+        margin, crossover = phase_margin(data[:, 0], loop)
+        print(f"{name}_margin_deg = {margin:.3f}")
+        print(f"{name}_crossover_mhz = {crossover / 1e6:.4f}")
+        worst = margin if worst is None else min(worst, margin)
+    print(f"phase_margin_deg = {worst:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -503,6 +736,22 @@ def main(argv=None):
     startup.add_argument("ramp")
     startup.add_argument("--tramp")
     startup.set_defaults(run=command_startup)
+
+    step = commands.add_parser("loop_step")
+    step.add_argument("file")
+    step.add_argument("--last", type=int, default=5)
+    step.set_defaults(run=command_loop_step)
+
+    breakdown = commands.add_parser("breakdown")
+    breakdown.add_argument("summary")
+    breakdown.add_argument("spectra", nargs=2)
+    breakdown.add_argument("--cells", nargs=2, default=["xa", "xb"])
+    breakdown.add_argument("--output", default="noise_breakdown.txt")
+    breakdown.set_defaults(run=command_breakdown)
+
+    margin = commands.add_parser("margin")
+    margin.add_argument("files", nargs="+")
+    margin.set_defaults(run=command_margin)
 
     args = parser.parse_args(argv)
     try:
