@@ -60,12 +60,12 @@ C {lab_pin.sym} 320 200 0 0 {name=l23 lab=dump}
 N 320 0 390 0 {}
 C {lab_pin.sym} 390 0 0 1 {name=l24 lab=avss}
 T {follower: weak inversion for gm} 340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l26 lab=sg}
 N 320 430 320 450 {}
 C {lab_pin.sym} 320 450 0 1 {name=l27 lab=avss}
 N 320 400 320 430 {}
-T {shunt: w/l 8, takes the positive steps} 340 470 0 0 0.2 0.2 {}
+T {shunt: w/l 4 at 1 um, which lifts sg so that the source is off at rest} 340 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 170 120 150 {}
 C {lab_pin.sym} 120 150 0 1 {name=l29 lab=avdd}
@@ -76,12 +76,12 @@ C {lab_pin.sym} 120 300 0 0 {name=l31 lab=sg}
 N 120 200 190 200 {}
 C {lab_pin.sym} 190 200 0 1 {name=l32 lab=avss}
 T {level shift: keeps g one vgs above the shunt gate, so the follower stays saturated} 140 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M16 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M16 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 400 0 0 {name=l34 lab=nb}
 N 120 430 120 450 {}
 C {lab_pin.sym} 120 450 0 1 {name=l35 lab=avss}
 N 120 400 120 430 {}
-T {level shift current: 3.5 uA} 140 470 0 0 0.2 0.2 {}
+T {level shift current: 1.75 uA} 140 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=M17 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1520 -270 1520 -230 {}
 N 1520 -230 1520 -180 {}
@@ -97,12 +97,12 @@ N 1520 -120 1520 -100 {}
 C {lab_pin.sym} 1520 -100 0 1 {name=l43 lab=avss}
 N 1520 -150 1520 -120 {}
 T {nmos bias diode} 1540 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M8 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M8 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 30 1220 50 {}
 C {lab_pin.sym} 1220 50 0 1 {name=l45 lab=avss}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=sg}
 N 1220 0 1220 -30 {}
-T {level shift: own well, shunt gate up by one vsg} 1240 70 0 0 0.2 0.2 {}
+T {level shift: own well, narrow and long for a large vsg, which keeps the source off at rest up to ff_hot} 1240 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M9 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1520 30 1520 50 {}
 C {lab_pin.sym} 1520 50 0 1 {name=l49 lab=dump}
@@ -154,10 +154,10 @@ C {sg13g2_pr/cap_cmim.sym} 1700 750 0 0 {name=C1 model=cap_cmim w=35u l=35u m=1 
 C {lab_pin.sym} 1700 720 0 0 {name=l73 lab=o1}
 C {lab_pin.sym} 1700 780 0 0 {name=l74 lab=avss}
 T {dominant pole of the trim loop, 1.8 pF} 1740 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 750 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 750 0 0 {name=C2 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 720 0 0 {name=l75 lab=g}
 C {lab_pin.sym} 900 780 0 0 {name=l76 lab=avss}
-T {follower loop compensation} 940 800 0 0 0.2 0.2 {}
+T {follower loop compensation, 5.4 pF: puts the g pole well below the dump node's pole with the pins on it} 940 800 0 0 0.2 0.2 {}
 C {capa.sym} 1500 300 0 0 {name=Cw1 m=1 value=20f}
 C {lab_pin.sym} 1500 270 0 0 {name=l77 lab=dump}
 C {lab_pin.sym} 1500 330 0 0 {name=l78 lab=avss}
