@@ -483,8 +483,8 @@ def double_injection(voltage_ratio, current_ratio):
 def phase_margin(frequency, loop):
     """Worst phase margin over every unity-gain crossing of a return ratio.
 
-    The return ratio of a negative-feedback loop starts within 135 deg of zero phase at the
-    lowest frequency; one near 180 deg is positive feedback and is refused.
+    The return ratio of a negative-feedback loop starts between -135 and +45 deg at the
+    lowest frequency (an integrator at -90); one outside is positive feedback and is refused.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -493,7 +493,7 @@ def phase_margin(frequency, loop):
     if not np.all(np.isfinite(loop)):
         raise MeasureError("non-finite loop gain")
     phase = np.unwrap(np.angle(loop))
-    if abs(phase[0]) > np.radians(135):
+    if not -np.radians(135) < phase[0] < np.radians(45):
         raise MeasureError("the loop is positive feedback at the lowest frequency")
     magnitude = np.log(np.abs(loop))
     index = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]

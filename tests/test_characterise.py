@@ -219,7 +219,7 @@ def test_noise_deck_keeps_the_bench():
     assert lines[0].startswith("noise:")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert f".include {characterise.ROOT}/spice/sample_hold.spice" in lines
-    assert "noise v(held_a) itestp dec 10 1 100g" in lines
+    assert "noise v(held_a) itestp dec 10 1 100g 1" in lines
 
 
 # parameter file and figures

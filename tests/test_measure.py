@@ -648,3 +648,234 @@ def test_resolve_command_fails_on_a_non_finite_output(tmp_path, capsys):
     write_wave(tmp_path / "quantizer_neg.txt", comparator_wave(5e-9, high=False))
     assert measure.main(["resolve", str(tmp_path / "quantizer_*.txt")]) == 1
     assert "resolve_ns =" not in capsys.readouterr().out
+
+
+# integrator-1 step a period
+
+def held_wave(held, sample=50e-6, points=200):
+    """S/H-B's differential port current: the held state late in phi1, the sample in phi2."""
+    count = len(held)
+    time = np.linspace(0, count * PERIOD, count * points + 1)
+    phi1 = phase(time, 1e-9)
+    period = np.minimum((time // PERIOD).astype(int), count - 1)
+    within = np.mod(time - 1e-9, PERIOD)
+    difference = np.where(within < HIGH, np.asarray(held)[period], sample)
+    return {"time": time, "v(phi1)": phi1, "i(vmbp)": difference / 2, "i(vmbn)": -difference / 2}
+
+
+def test_held_steps_read_the_state_late_in_phi1():
+    held = 1e-6 + 0.2e-6 * np.arange(8)
+    values, steps = measure.held_steps(held_wave(held), "i(vmbp)", "i(vmbn)")
+    assert np.allclose(values, held, rtol=0, atol=1e-12)
+    assert np.allclose(steps, 0.2e-6, rtol=0, atol=1e-12)
+
+
+def test_largest_step_keeps_the_sign_out():
+    down = measure.held_steps(held_wave(-0.3e-6 * np.arange(8)), "i(vmbp)", "i(vmbn)")[1]
+    assert measure.largest_step(down, 5) == pytest.approx(0.3e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("steps", [[0.1e-6, 0.25e-6], [0.25e-6, 0.1e-6]])
+def test_largest_step_picks_the_worst_in_both_orders(steps):
+    held = np.cumsum([0, 0.1e-6, 0.1e-6, 0.1e-6, *steps, 0.1e-6])
+    found = measure.held_steps(held_wave(held), "i(vmbp)", "i(vmbn)")[1]
+    assert measure.largest_step(found, 5) == pytest.approx(0.25e-6, abs=1e-12)
+
+
+def test_largest_step_needs_enough_periods():
+    with pytest.raises(measure.MeasureError, match="periods"):
+        measure.largest_step(np.array([0.1e-6, 0.2e-6]), 5)
+
+
+def test_loop_step_command_prints_the_step(tmp_path, capsys):
+    path = tmp_path / "loop_step.txt"
+    write_wave(path, held_wave(2e-6 - 0.164e-6 * np.arange(12)))
+    assert measure.main(["loop_step", str(path)]) == 0
+    assert "step_ua = 0.1640" in capsys.readouterr().out
+
+
+def test_loop_step_command_needs_both_ports(tmp_path):
+    wave = held_wave(0.1e-6 * np.arange(12))
+    del wave["i(vmbn)"]
+    path = tmp_path / "loop_step.txt"
+    write_wave(path, wave)
+    assert measure.main(["loop_step", str(path)]) == 1
+
+
+def test_loop_step_command_fails_on_a_garbled_file(capsys):
+    assert measure.main(["loop_step", os.path.join(CASES, "loop_step_garbled.txt")]) == 1
+    assert "step_ua" not in capsys.readouterr().out
+
+
+# noise by device
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(data.tobytes())
+
+
+def test_read_raw_round_trip(tmp_path):
+    path = tmp_path / "spectrum.raw"
+    write_raw(path, {"frequency": [1.0, 10.0, 100.0], "v(onoise_rinp)": [3.0, 2.0, 1.0]})
+    vectors = measure.read_raw(path)
+    assert np.array_equal(vectors["frequency"], [1.0, 10.0, 100.0])
+    assert np.array_equal(vectors["onoise_rinp"], [3.0, 2.0, 1.0])
+
+
+def test_read_raw_rejects_a_truncated_file(tmp_path):
+    path = tmp_path / "spectrum.raw"
+    write_raw(path, {"frequency": [1.0, 10.0, 100.0], "onoise_rinp": [3.0, 2.0, 1.0]})
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(measure.MeasureError, match="values"):
+        measure.read_raw(path)
+
+
+def test_read_raw_rejects_an_ascii_file():
+    with pytest.raises(measure.MeasureError, match="binary"):
+        measure.read_raw(os.path.join(CASES, "noise_devices_ascii.raw"))
+
+
+def test_power_law_integral_is_exact_for_flicker_and_white_noise():
+    frequency = np.logspace(0, 3, 31)
+    assert measure.power_law_integral(frequency, 1 / np.sqrt(frequency)) == pytest.approx(np.log(1e3), rel=1e-9)
+    assert measure.power_law_integral(frequency, np.full(31, 2.0)) == pytest.approx(4 * 999, rel=1e-9)
+    assert measure.power_law_integral(frequency, frequency) == pytest.approx((1e9 - 1) / 3, rel=1e-9)
+
+
+def test_device_noise_counts_each_device_once_without_its_sources():
+    frequency = np.array([1.0, 2.0])
+    spectrum = {"frequency": frequency, "onoise_spectrum": np.full(2, 5.0),
+                "onoise_n.xa.xp.xmm.nsg13_lv_nmos": np.full(2, 3.0),
+                "onoise_n.xa.xp.xmm.nsg13_lv_nmos_flicker": np.full(2, 2.0),
+                "onoise_n.xa.xp.xmm.nsg13_lv_nmos_idid": np.full(2, np.sqrt(5.0)),
+                "onoise_rinp": np.full(2, 4.0)}
+    powers = measure.device_noise(spectrum)
+    assert set(powers) == {"n.xa.xp.xmm.nsg13_lv_nmos", "rinp"}
+    assert powers["n.xa.xp.xmm.nsg13_lv_nmos"] == pytest.approx(9.0)
+    assert powers["rinp"] == pytest.approx(16.0)
+
+
+def test_device_noise_needs_frequencies():
+    with pytest.raises(measure.MeasureError, match="frequency"):
+        measure.device_noise({"onoise_rinp": np.ones(3)})
+
+
+def test_instance_paths_drop_the_kit_primitive():
+    assert measure.instance_path("n.xa.xp.xmm.nsg13_lv_nmos") == "xa.xp.xmm"
+    assert measure.instance_path("n.xa.xbias.xrb.nr1") == "xa.xbias.xrb"
+    assert measure.instance_path("rinp") == "rinp"
+
+
+def test_groups_follow_the_cell_under_test():
+    powers = {"n.xa.xp.xmm.nsg13_lv_nmos": 4.0, "n.xb.xn.xmm.nsg13_lv_nmos": 1.0,
+              "n.xdac1a.xm1.nsg13_lv_nmos": 2.0, "n.xnew.xm1.nsg13_lv_nmos": 0.5}
+    sampling_a = measure.group_noise(powers, "xa", "xb")
+    sampling_b = measure.group_noise(powers, "xb", "xa")
+    assert (sampling_a["memory"], sampling_a["holding_sh"]) == (4.0, 1.0)
+    assert (sampling_b["memory"], sampling_b["holding_sh"]) == (1.0, 4.0)
+    assert sampling_a["dac_pins_bias"] == 2.0
+    assert sampling_a["other"] == 0.5
+
+
+def test_breakdown_command_splits_the_input_referred_total(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.logspace(0, 6, 13)
+    for side, memory, holding in (("a", 3.0, 4.0), ("b", 4.0, 3.0)):
+        write_raw(tmp_path / f"noise_devices_{side}.raw",
+                  {"frequency": frequency, "onoise_spectrum": np.full(13, 5.0),
+                   f"onoise_n.x{side}.xp.xmm.nsg13_lv_nmos": np.full(13, memory),
+                   f"onoise_n.x{'b' if side == 'a' else 'a'}.xp.xmm.nsg13_lv_nmos": np.full(13, holding)})
+    # output totals of 1 mV and a transfer of 1e4 V/A give 100 nA at each S/H
+    (tmp_path / "noise_summary.txt").write_text("0 1e-3\n1 1e4\n2 1e-3\n3 -1e4\n")
+    assert measure.main(["breakdown", "noise_summary.txt", "noise_devices_a.raw", "noise_devices_b.raw"]) == 0
+    printed = capsys.readouterr().out
+    assert "xa_memory_na = 60.0000" in printed
+    assert "xa_holding_sh_na = 80.0000" in printed
+    assert "xb_memory_na = 80.0000" in printed
+    assert "xb_holding_sh_na = 60.0000" in printed
+    table = (tmp_path / "noise_breakdown.txt").read_text()
+    assert "total 100.000 100.000" in table
+
+
+def test_breakdown_command_needs_a_summary_row_for_each_cell(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_raw(tmp_path / "a.raw", {"frequency": [1.0, 2.0], "onoise_rinp": [1.0, 1.0]})
+    (tmp_path / "noise_summary.txt").write_text("0 1e-3\n1 1e4\n")
+    assert measure.main(["breakdown", "noise_summary.txt", "a.raw", "a.raw"]) == 1
+
+
+# loop gain by double injection
+
+def unilateral_injection(frequency, gm, output, load):
+    """Both injection ratios of a driver (gm, output admittance) into a load admittance."""
+    tv = (gm + load) / output
+    ti = (output + gm) / load
+    return tv, ti
+
+
+def test_double_injection_returns_the_unilateral_loop_gain():
+    frequency = np.logspace(3, 9, 7)
+    output = 1e-6 + 2j * np.pi * frequency * 1e-12
+    load = 2e-6 + 2j * np.pi * frequency * 3e-12
+    tv, ti = unilateral_injection(frequency, 1e-3, output, load)
+    assert np.allclose(measure.double_injection(tv, ti), 1e-3 / (output + load), rtol=1e-12)
+
+
+def delayed_integrator(frequency, crossover, margin):
+    """wc/(jw) with a delay: crosses unity exactly at wc with the given phase margin."""
+    delay = np.radians(90 - margin) / (2 * np.pi * crossover)
+    return crossover / (1j * frequency) * np.exp(-2j * np.pi * frequency * delay)
+
+
+def test_phase_margin_of_a_known_loop():
+    frequency = np.logspace(3, 10, 281)
+    margin, crossover = measure.phase_margin(frequency, delayed_integrator(frequency, 10e6, 45))
+    assert margin == pytest.approx(45, abs=0.3)
+    assert crossover == pytest.approx(10e6, rel=0.01)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(3, 10, 281)
+    with pytest.raises(measure.MeasureError, match="positive feedback"):
+        measure.phase_margin(frequency, -delayed_integrator(frequency, 10e6, 45))
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(3, 10, 281)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.phase_margin(frequency, 1e-3 * delayed_integrator(frequency, 1e6, 60) + 2)
+
+
+def write_injection(path, loop):
+    """A double-injection file whose voltage ratio is the loop itself and current ratio 1e9."""
+    frequency = np.logspace(3, 10, 281)
+    ratio = loop(frequency)
+    # T = (tv ti - 1)/(tv + ti + 2) tends to tv as ti grows
+    current = np.full_like(frequency, 1e12)
+    tv = (ratio * (current + 2) + 1) / (current - ratio)
+    with open(path, "w") as handle:
+        handle.write("frequency tv_re tv_im ti_re ti_im\n")
+        for row in zip(frequency, tv.real, tv.imag, current, np.zeros_like(frequency)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("margins", [(45, 70), (70, 45)])
+def test_margin_command_picks_the_worst_in_both_orders(tmp_path, capsys, margins):
+    for name, margin in zip(("first", "second"), margins):
+        write_injection(tmp_path / f"{name}.txt", lambda f, m=margin: delayed_integrator(f, 5e6, m))
+    assert measure.main(["margin", str(tmp_path / "first.txt"), str(tmp_path / "second.txt")]) == 0
+    printed = capsys.readouterr().out
+    worst = float(printed.split("phase_margin_deg = ")[1].split()[0])
+    assert worst == pytest.approx(45, abs=0.3)
+
+
+def test_margin_command_fails_on_a_short_row(capsys):
+    assert measure.main(["margin", os.path.join(CASES, "dump_loop_short_row.txt")]) == 1
+    assert "phase_margin_deg" not in capsys.readouterr().out
