@@ -33,12 +33,14 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-# the dump with its output devices' gates (node sg) on a port of their own, so that the
-# loop-gain bench can open the loop there
-build/bench/dump_open.spice: build/xschem/dump.spice
+# the dump with the gates of its output devices (sg) and of its common-gate device (vg) on
+# ports of their own, so that the loop-gain bench can open the loops there
+build/bench/dump_open.spice: build/xschem/dump.spice Makefile
 	@mkdir -p build/bench
-	sed -e 's/^\.subckt dump /.subckt dump_open sg sgl /' -e '/^XM[78] /s/ sg / sgl /' $< > $@
-	@test $$(grep -c ' sgl ' $@) -eq 3 || { echo "dump_open: the sg gates were not found"; rm -f $@; exit 1; }
+	sed -e 's/^\.subckt dump /.subckt dump_open sg sgl vg vgl /' -e '/^XM[78] /s/ sg / sgl /' \
+	  -e '/^XM6 /s/ vg / vgl /' $< > $@
+	@test $$(grep -c ' sgl ' $@) -eq 3 -a $$(grep -c ' vgl ' $@) -eq 2 || \
+	  { echo "dump_open: the sg and vg gates were not found"; rm -f $@; exit 1; }
 
 build/sample_hold.spice: spice/sample_hold.spice build/xschem/fmc.spice build/xschem/cmff.spice build/xschem/xbias.spice
 	cat $^ > $@

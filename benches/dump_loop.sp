@@ -1,14 +1,14 @@
-dump_loop: loop gain of the dump in phi2 with the modulator's loads, and its supply current
+dump_loop: loop gains of the dump with the modulator's loads, and its supply current
 .include spice/sample_hold.spice
 .include spice/integrator.spice
 .include spice/steer.spice
 .include build/bench/dump_open.spice
 .include benches/fixture.sp
 
-* phi2 at the operating point with reset held, so that every S/H-A sits at its zero-signal
-* level and the gates of the sampling S/H-Bs are driven, which gives the op a unique state
+* reset held, so that every S/H-A sits at its zero-signal level and the gates of the sampling
+* S/H-Bs are driven, which gives the operating point a unique state; phi2 at the start
 .param phase_start=-70n reset_release=1
-.param inject_v=0 inject_i=0
+.param inject_v_sg=0 inject_i_sg=0 inject_v_vg=0 inject_i_vg=0
 .csparam current_from={3*period}
 .csparam stop_time={4*period}
 
@@ -20,13 +20,18 @@ vsupply avdd avdd_dump 0
 xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 
-* the dump, opened at the gates of its output devices for double injection: a series
-* source and a shunt current source, each of them active in one of two ac runs
-xdump driven load avdd_dump 0 vx ibdump dump dump_open
-vdriven join driven 0
-vinject join_load join dc 0 ac {inject_v}
-vload join_load load 0
-iinject 0 join dc 0 ac {inject_i}
+* the dump, opened at the gates of its output devices (sg) and of its common-gate device (vg)
+* for double injection: a series source and a shunt current source at each, one of them
+* active in each ac run
+xdump driven_sg load_sg driven_vg load_vg avdd_dump 0 vx ibdump dump dump_open
+vdriven_sg join_sg driven_sg 0
+vinject_sg join_load_sg join_sg dc 0 ac {inject_v_sg}
+vload_sg join_load_sg load_sg 0
+iinject_sg 0 join_sg dc 0 ac {inject_i_sg}
+vdriven_vg join_vg driven_vg 0
+vinject_vg join_load_vg join_vg dc 0 ac {inject_v_vg}
+vload_vg join_load_vg load_vg 0
+iinject_vg 0 join_vg dc 0 ac {inject_i_vg}
 
 * both integrators, the comparator and the summing-node steering of the modulator
 xcx1p x1p 0 cap_cmim w=23u l=23u m=1
@@ -75,23 +80,35 @@ meas tran supply avg i(vsupply) from=$&current_from to=$&stop_time
 let dump_ua = supply*1e6
 echo "dump_ua = $&dump_ua"
 
-* voltage injection, then current injection, at the same operating point
-alterparam inject_v = 1
-reset
-ac dec 40 1e3 1e10
-let tv = -v(driven)/v(load)
-let tv_re = real(tv)
-let tv_im = imag(tv)
-set voltage_plot = $curplot
-alterparam inject_v = 0
-alterparam inject_i = 1
-reset
-ac dec 40 1e3 1e10
-let ti = i(vdriven)/i(vload)
-let ti_re = real(ti)
-let ti_im = imag(ti)
-let tv_re = {$voltage_plot}.tv_re
-let tv_im = {$voltage_plot}.tv_im
-wrdata dump_loop.txt tv_re tv_im ti_re ti_im
+* phi2 holds the pins and both dacs on the dump node; clockgen keeps the phi1 steering off
+* while reset is high, so phi1 cannot be reached at this operating point
+set cases = ( phi2_sg phi2_vg )
+set points = ( sg vg )
+set idx = 1
+foreach name $cases
+  set point = $points[$idx]
+
+  * voltage injection, then current injection, at the same operating point
+  alterparam inject_v_$point = 1
+  reset
+  ac dec 40 1e3 1e10
+  let tv = -v(driven_$point)/v(load_$point)
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  set voltage_plot = $curplot
+  alterparam inject_v_$point = 0
+  alterparam inject_i_$point = 1
+  reset
+  ac dec 40 1e3 1e10
+  let ti = i(vdriven_$point)/i(vload_$point)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  let tv_re = {$voltage_plot}.tv_re
+  let tv_im = {$voltage_plot}.tv_im
+  wrdata dump_loop_{$name}.txt tv_re tv_im ti_re ti_im
+  alterparam inject_i_$point = 0
+  let next = $idx + 1
+  set idx = "$&next"
+end
 .endc
 .end

@@ -48,6 +48,65 @@ clockgen         Switch phases from phi1, phi2 and rst on dvdd: early-opening sa
 The first circuit's failures and the review that followed are in doc/failures.rst and
 doc/design_review.rst. Its figures over the corners are in the README.
 
+Noise of the first-cut cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench ties the holding S/H's memory gates to their sampled levels through noiseless
+1 ohm resistors, so that the cell under test samples near J (a tie of 1 Gohm let them sag), and
+prints the memory currents of both cells at their sampling states. With dac1 holding 0 the
+S/H-A1 cells sample J + 5 and J - 51 uA at tt (J = 153 uA), and the S/H-B1 cells J - 6 and
+J + 51 uA. The breakdown groups every device's share of the integrated output noise and refers it
+to the input like the total (nA rms sampled by each S/H, ``noise_breakdown.txt``):
+
+===================== ============= ============= =============
+group                 tt (A1, B1)   ss_cold       ff_hot
+===================== ============= ============= =============
+memory, its cascode   29.6, 35.6    27.9, 36.2    31.7, 34.8
+and switch
+zero resistor         30.9, 39.2    28.8, 40.2    33.3, 38.0
+amplifier pair, tails 23.9, 17.9    18.1, 15.9    29.1, 19.3
+and Rf
+loads and mirrors     19.0, 13.7    14.7, 12.4    22.6, 14.5
+holding S/H           35.6, 32.0    35.0, 29.4    36.2, 35.4
+J source and xbias    13.0, 13.8    10.6, 11.6    15.7, 16.6
+dac, pins and bias    14.8, 5.0     13.6, 4.5     15.9, 5.4
+rest (copy block,     3.3, 1.2      3.2, 1.1      3.5, 1.2
+reset switches)
+total                 66.5, 67.4    60.7, 66.0    72.8, 69.3
+in band               6.55          6.37          6.79
+===================== ============= ============= =============
+
+ngspice's integrated per-device noise (the noise2 plot) is wrong for the kit's OSDI devices,
+so the bench writes the spectrum of every device and the script integrates it with a power law
+between points, which reproduces ngspice's own total to 0.01%.
+
+Dump node loop
+~~~~~~~~~~~~~~
+
+The dump's regulation loop runs through the common-gate M6 into node g, the follower M15 to sg,
+and the shunt M7 and the level-shifted source M9 back to the dump node, with the pair's trim loop
+around it through the gate of M6. dump_loop opens the loops at sg, where every path passes, and
+at the gate of M6 (vg), where only the trim loop does, and reads each return ratio by double
+injection with the pins, both dacs, both integrators' copies and the comparator as in phi2. As first drawn the loop had 21 deg at tt and 1 deg at ff_hot, because
+the g pole (0.15 pF) sat above the dump node's own pole (about 5 pF with the pins on it), and the
+dump drew 49 uA at tt and 119 uA at ff_hot, where M7 and M9 conducted 93 and 78 uA at rest.
+C2 of 5.4 pF puts the crossover at 2 to 6 MHz. A 0.5/4 um M8 lifts h by a larger vsg and a
+4/1 um M7 lifts sg, so that M9 is off at rest up to ff_hot, and M16 takes half its current.
+
+========================= ======= ======= =======
+figure                    tt      ss_cold ff_hot
+========================= ======= ======= =======
+margin at sg (deg)        67.2    65.1    92.6
+crossover at sg (MHz)     4.43    6.08    2.30
+margin at vg (deg)        88.6    89.3    101.1
+crossover at vg (MHz)     1.38    1.49    0.24
+avdd current (uA)         36.8    35.5    38.4
+========================= ======= ======= =======
+
+The copy block has no continuous common-mode loop: its feedback compares the gates of the
+holding S/H, which do not move while its current reaches X, so it acts once a period and has no
+phase margin to print.
+
 Drawn sample-and-hold
 ---------------------
 
