@@ -143,6 +143,24 @@ The noise figure is an estimate from .noise with kT/C folding: the sampled varia
 and S/H-B1 in their sampling states, times 2 BW/fs, plus the continuous in-band noise that dac1,
 its bias and the pin sources put into the summing node.
 
+The rows below were added after that run, and their figures come from `signoff sim` on the
+schematic (commit noted in `signoff/pending` where a row is missed). The noise bench now ties
+the holding S/H's gates to their sampled levels, so that each cell is measured near J (it prints
+the memory currents), and writes a breakdown by device group into noise_breakdown.txt, which
+doc/design.rst tabulates. dump_loop opens the dump's loops on a copy of its netlist that
+`make netlists` writes into build/bench/ with the gates of M6, M7 and M8 on ports of their own.
+
+| row | bench.figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| noise, corrected bench | noise.inband_na | 6 nA max | 6.55 | 6.37 | 6.79 | missed |
+| loop_step (own) | loop_step.step_ua, 3 mismatch samples at tt | 0.3 uA max | 0.164 | 0 | 0 | met |
+| dump_stability (own) | dump_loop.phase_margin_deg | 60 deg min | 67.2 | 65.1 | 92.6 | met |
+| dump_current (own) | dump_loop.dump_ua | 40 uA max | 36.8 | 35.5 | 38.4 | met |
+
+loop_step has no mismatch at ss_cold and ff_hot, where the two halves are identical and the
+held current does not move. The dump was resized for the last two rows (doc/design.rst, Dump
+node loop).
+
 The rebuilt memory cell of commit 3410272 and its figures are described in doc/design.rst.
 
 ## Set-up and use
@@ -215,7 +233,7 @@ row.
 | benches/ | one ngspice deck a bench |
 | rtl/ | the sinc3 decimator |
 | model/ | the real-number model of the modulator |
-| scripts/measure.py | the figures that the benches' waveforms give (mean error, settling, resolve time, noise, start-up) |
+| scripts/measure.py | the figures that the benches' waveforms give (mean error, settling, resolve time, noise and its breakdown, start-up, loop step, loop margin) |
 | scripts/modulator_dc.py, scripts/spice_run.py | the whole-circuit dc bench with the model beside it, and the decks of the command benches |
 | scripts/characterise.py, scripts/model_sndr.py | the model's block characterisation and its SNDR through the decimator |
 | scripts/decimator_sim.py, tb/ | the decimator's self-checking bench and reset test in Icarus, and the model's benches |
