@@ -104,6 +104,7 @@ let gate = v(xa.gp)
 set holdap = "$&gate"
 let gate = v(xa.gn)
 set holdan = "$&gate"
+* memory and J currents of the cell under test, by the cell's own device names
 let cell = @n.xa.xp.xmm.nsg13_lv_nmos[ids] * 1e6
 echo "cell_ap_ua = $&cell"
 let cell = @n.xa.xn.xmm.nsg13_lv_nmos[ids] * 1e6
@@ -138,6 +139,7 @@ alter vholdan dc=$holdan
 alter rholdap resistance=1
 alter rholdan resistance=1
 op
+* memory and J currents of the cell under test, by the cell's own device names
 let cell = @n.xb.xp.xmm.nsg13_lv_nmos[ids] * 1e6
 echo "cell_bp_ua = $&cell"
 let cell = @n.xb.xn.xmm.nsg13_lv_nmos[ids] * 1e6

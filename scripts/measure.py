@@ -439,7 +439,7 @@ def instance_path(device):
     return ".".join(parts)
 
 
-# noise groups of the cell under test ({self}) and the holding S/H ({other})
+# noise groups by the fmc's device names, for the cell under test ({self}) and the holding S/H ({other})
 NOISE_GROUPS = (
     ("memory", r"{self}\.x[pn]\.(xmm|xmcs|xms|xmsd|xcm)$"),
     ("zero_resistor", r"{self}\.x[pn]\.(xrz|xmz|xmhp|xmhn)$"),

@@ -254,7 +254,8 @@ commit 8143e6a and before (not timed in this one), and the model's dc characteri
 2 to each run without mismatch (113 to 135 CPU-seconds in `signoff sim` at tt and ss_cold). The short benches take 1
 to 2 CPU-minutes each at one corner, bias_startup about 14 a case, model_sndr about 5 a corner,
 the decimator's flow about 4, the sample-and-hold run 2 minutes of wall time and the drawn cell's
-checks under a minute. The aim is 8 CPU-minutes a whole-circuit run and 150 for the whole of
+checks under a minute. noise takes about 15 CPU-seconds a corner, loop_step about 35 a sample
+and dump_loop about 30 a corner. The aim is 8 CPU-minutes a whole-circuit run and 150 for the whole of
 `.ci/run`. On a machine with 2 cores CI would not fit in two hours, which `signoff/pending` lists
 (run_time), with the attempts at a faster run in doc/failures.rst.
 
