@@ -739,7 +739,7 @@ def test_read_raw_rejects_a_truncated_file(tmp_path):
 
 def test_read_raw_rejects_an_ascii_file():
     with pytest.raises(measure.MeasureError, match="binary"):
-        measure.read_raw(os.path.join(CASES, "noise_devices_ascii.raw"))
+        measure.read_raw(os.path.join(CASES, "noise_devices_ascii.txt"))
 
 
 def test_power_law_integral_is_exact_for_flicker_and_white_noise():
