@@ -103,6 +103,11 @@ crossover at vg (MHz)     1.38    1.49    0.24
 avdd current (uA)         36.8    35.5    38.4
 ========================= ======= ======= =======
 
+In the whole circuit at +0.25 of full scale (modulator_dc, one run a corner) the resized dump drew
+36.8, 35.5 and 38.4 uA at tt, ss_cold and ff_hot, with mean errors of 0.0007, 0.0311 and 0.0006
+and pin swings of 36.4, 92.1 and 43.9 mV, against 35.8, 90.6 and 104.0 mV, the worst over the
+three inputs, in the sign-off run of the first-cut dump.
+
 The copy block has no continuous common-mode loop: its feedback compares the gates of the
 holding S/H, which do not move while its current reaches X, so it acts once a period and has no
 phase margin to print.
