@@ -24,7 +24,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/bench/dump_open.spice
 
 # many xschem runs may start at once under make -j, so keep undo in memory
 build/xschem/%.spice: xschem/%.sch
@@ -32,6 +32,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# the dump with the gates of its output devices (sg) and of its common-gate device (vg) on
+# ports of their own, so that the loop-gain bench can open the loops there
+build/bench/dump_open.spice: build/xschem/dump.spice Makefile
+	@mkdir -p build/bench
+	sed -e 's/^\.subckt dump /.subckt dump_open sg sgl vg vgl /' -e '/^XM[78] /s/ sg / sgl /' \
+	  -e '/^XM6 /s/ vg / vgl /' $< > $@
+	@test $$(grep -c ' sgl ' $@) -eq 3 -a $$(grep -c ' vgl ' $@) -eq 2 || \
+	  { echo "dump_open: the sg and vg gates were not found"; rm -f $@; exit 1; }
 
 build/sample_hold.spice: spice/sample_hold.spice build/xschem/fmc.spice build/xschem/cmff.spice build/xschem/xbias.spice
 	cat $^ > $@
