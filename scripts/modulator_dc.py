@@ -13,6 +13,12 @@ import spice_run
 DECK = os.path.join(spice_run.ROOT, "benches", "modulator_dc.sp")
 PRINTED = ("analog_power_mw", "int1_ua", "int2_ua", "dac_ua", "dump_ua", "comparator_ua", "bias_ua")
 
+# The looser tolerances run about three times faster, but some runs stop with a time step
+# too small (a junction current of the kit's PSP model overflows), so a stop is run again
+# at the sign-off reltol. chgtol stays out of [spice], where it upsets the model's
+# comparator characterisation.
+TRIES = ("reltol=1e-3 chgtol=1e-13", "reltol=1e-4")
+
 
 def dcin_from(args):
     if args.dcin is not None:
@@ -24,8 +30,10 @@ def dcin_from(args):
 
 
 def transistor_run(dcin, where):
-    text = spice_run.complete_deck(DECK, where["header"], where["netlist"], {"dcin": dcin})
-    figures = spice_run.run_deck(text, where["folder"], "modulator_dc")
+    def deck(options):
+        return spice_run.complete_deck(DECK, where["header"], where["netlist"], {"dcin": dcin}, options)
+
+    figures = spice_run.run_with_retries(deck, where["folder"], "modulator_dc", TRIES)
     missing = [name for name in PRINTED if name not in figures]
     if missing:
         raise measure.MeasureError(f"the deck printed no {', '.join(missing)}")
@@ -61,7 +69,9 @@ def main(argv=None):
         dcin = dcin_from(args)
         where = spice_run.signoff_environment()
         figures = transistor_run(dcin, where)
-        names = [*PRINTED, "bit_mean", "mean_error", "pin_swing_mv"]
+        names = [*PRINTED, "bit_mean", "mean_error", "pin_swing_mv", "tolerance_reltol",
+                 "tolerance_chgtol", "tries"]
+        names += sorted(name for name in figures if name.endswith("_cpu_s"))
 
         # a mismatch sample draws other values in the block decks than in the whole circuit,
         # so the model is compared only without mismatch

@@ -2,15 +2,26 @@
 
 import os
 import re
+import resource
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURES = ("timestep too small", "simulation(s) aborted", "doanalyses:", "error:", "fatal")
+TIMESTEP = "timestep too small"
+
+# ngspice prints these after a transient stopped on its time step
+AFTER_STOP = ("tran simulation(s) aborted", "error: incomplete or empty netlist")
+
+DEFAULT_CHGTOL = 1e-14
 
 
 class SpiceError(Exception):
     pass
+
+
+class TimestepError(SpiceError):
+    """The transient stopped with a time step too small, and nothing else went wrong."""
 
 
 def signoff_environment():
@@ -28,11 +39,12 @@ def signoff_environment():
     return found
 
 
-def complete_deck(source, header, netlist, params=None):
+def complete_deck(source, header, netlist, params=None, options=None):
     """The project deck with the corner's header and cells after its title line.
 
     The deck's own includes of the project's SPICE levels become absolute paths, because
-    ngspice runs in the run folder.
+    ngspice runs in the run folder. options go on a line after the header's, which they
+    override.
     """
     with open(source) as handle:
         lines = handle.read().splitlines()
@@ -47,6 +59,8 @@ def complete_deck(source, header, netlist, params=None):
     added = [f".include {header}", f".include {netlist}"]
     for name, value in (params or {}).items():
         added.append(f".param {name}={value}")
+    if options:
+        added.append(f".options {options}")
     return "\n".join([lines[0], *added, *body]) + "\n"
 
 
@@ -61,10 +75,7 @@ def run_deck(text, folder, name):
                                 stderr=subprocess.STDOUT, check=False)
     with open(log) as handle:
         output = handle.read()
-    lowered = output.lower()
-    for failure in FAILURES:
-        if failure in lowered:
-            raise SpiceError(f"{log}: '{failure}'")
+    check_output(output, log)
     if result.returncode != 0:
         raise SpiceError(f"{log}: ngspice exit {result.returncode}")
     figures = {}
@@ -77,3 +88,57 @@ def run_deck(text, folder, name):
         except ValueError:
             continue
     return figures
+
+
+def check_output(output, log):
+    """Raise TimestepError for a time-step stop alone, SpiceError for any other failure."""
+    failing = [line.strip().lower() for line in output.splitlines()
+               if any(failure in line.lower() for failure in FAILURES)]
+    if not failing:
+        return
+    stopped = any(TIMESTEP in line for line in failing)
+    others = [line for line in failing if TIMESTEP not in line and not line.startswith(AFTER_STOP)]
+    if others:
+        raise SpiceError(f"{log}: '{others[0]}'")
+    if stopped:
+        raise TimestepError(f"{log}: '{TIMESTEP}'")
+    raise SpiceError(f"{log}: '{failing[0]}'")
+
+
+def option_value(options, name):
+    match = re.search(rf"\b{name}\s*=\s*(\S+)", options, re.IGNORECASE)
+    return float(match.group(1)) if match else None
+
+
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_with_retries(deck, folder, name, tries, runner=None):
+    """Run deck(options) for each entry of tries in turn until one finishes.
+
+    Only a time-step stop moves on to the next entry; any other failure, or a stop in
+    the last entry, is raised. The figures gain the tolerances of the run that made
+    them and the CPU seconds of every try.
+    """
+    runner = runner or run_deck
+    if not tries or any(option_value(options, "reltol") is None for options in tries):
+        raise SpiceError("every try must name its reltol")
+    figures = {}
+    for number, options in enumerate(tries, 1):
+        start = children_cpu_seconds()
+        try:
+            made = runner(deck(options), folder, f"{name}_{number}")
+        except TimestepError as error:
+            figures[f"try{number}_cpu_s"] = children_cpu_seconds() - start
+            if number == len(tries):
+                raise SpiceError(f"every try stopped, the last at {error}") from error
+            continue
+        figures[f"try{number}_cpu_s"] = children_cpu_seconds() - start
+        chgtol = option_value(options, "chgtol")
+        figures.update(made)
+        figures["tries"] = number
+        figures["tolerance_reltol"] = option_value(options, "reltol")
+        figures["tolerance_chgtol"] = DEFAULT_CHGTOL if chgtol is None else chgtol
+        return figures
