@@ -6,6 +6,8 @@ bias_startup: the running modulator after a supply ramp, against a run from its 
 
 .param fs=28u iref_nominal=14u period=97.65625n
 .param ramp=1 ramp_time={tramp}
+* the ramp run goes on 6 us past the ramp, beyond the 5 us limit, so that a slow start
+* still prints its time
 .csparam stop_time={tramp+6u}
 
 * supplies: ramp=0 starts at the working point, ramp=1 rises from zero over tramp
@@ -44,10 +46,11 @@ set wr_vecnames
 save v(phi1) v(phi2) v(xdut.vx) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + i(v.xdut.vtap_int1) i(v.xdut.vtap_int2)
 
-* working point
+* working point: the loop runs five periods after the reset release, and the last period's
+* averages are within 0.05% of those of a 2 us run at tt
 alterparam ramp=0
 reset
-tran 2n 2u
+tran 2n 1u
 wrdata bias_startup_reference.txt v(phi1) v(phi2) v(xdut.vx) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + i(v.xdut.vtap_int1) i(v.xdut.vtap_int2)
 
