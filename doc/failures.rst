@@ -87,7 +87,8 @@ With reltol at 1e-3 the whole-circuit runs took half the CPU time and gave the s
 30 periods, but in a whole sign-off run seven of eighteen modulator runs and one start-up run
 stopped with a time step too small (at a pin node or a bias node). More Newton iterations
 (itl4 = 100) did not help; a tighter charge tolerance or reltol 2e-4 passed the one case that
-was tried again. The runs keep reltol at 1e-4, where none of the eighteen failed.
+was tried again. The runs kept reltol at 1e-4, where none of the eighteen failed, until
+modulator_dc took the rerun of the entry Looser tolerances with a rerun after a stop.
 
 Rebuilt memory cell: pins behind the steering switches
 ------------------------------------------------------
@@ -206,8 +207,8 @@ same, with 10 fF on k, kb and ck            ss_cold ±0.25    both, one at its o
 =========================================== ================ =================================
 
 The failure is the junction overflow of the tool notes. The steering fix above is kept for its own
-sake, and the delay and the extra wire loads were not kept. The runs keep reltol = 1e-4 without
-chgtol. A print step of 5 or 10 ns instead of 2 ns left the CPU time unchanged within 2%, because
+sake, and the delay and the extra wire loads were not kept. The sign-off options keep reltol = 1e-4
+without chgtol, and modulator_dc reruns a stopped run (next entries). A print step of 5 or 10 ns instead of 2 ns left the CPU time unchanged within 2%, because
 the clock edges set the time points, and one ff_hot run with 10 ns stopped. Merging the 31
 unit segments of the bias divider and the vbcn0 chain into 4 resistors changed the CPU time by
 -4 to +2%, within the spread of the runs, so the divider keeps its units.
@@ -294,3 +295,61 @@ ff_hot      8.182                    8.1852
 
 At tt the sampled noise of S/H-A moved from 72.143 to 72.177 nA and that of S/H-B from 70.502
 to 70.462 nA. At ss_cold the figure misses the 6 nA row, as it does at the other corners.
+
+Looser tolerances with a rerun after a stop
+-------------------------------------------
+Because no setting was found that keeps the long runs from stopping, modulator_dc now runs its
+transistor deck at reltol 1e-3 with chgtol 1e-13 and, when that run stops with a time step too
+small and nothing else, runs it again at reltol 1e-4 without chgtol. The options go on a line
+after the corner's header in that deck alone, and [spice] keeps reltol 1e-4, because chgtol
+there upsets the model's comparator characterisation. Any other failure, and a stop in the
+second run, still fails the bench. The bench prints the tolerances that gave its figures
+(tolerance_reltol, tolerance_chgtol), the number of runs and the CPU seconds of each.
+
+A middle run at reltol 1e-4 with chgtol 1e-13 was left out. Such runs stopped too in the scratch
+runs above, and three runs in a row could cost nearly twice a baseline run, past the bench's 45
+minutes. `signoff sim signoff/sidsm.toml modulator_dc --corner
+CORNER --at dcin=DCIN --samples 0` gave these figures, the baseline at commit 3fe6134 and the
+looser run at commit 14cf03f, where neither looser run stopped:
+
+=============== ============= ============= ====================== ======================
+corner, dcin    bit_mean      bit_mean      CPU s of the bench     CPU s of the bench
+                (1e-4)        (1e-3)        (1e-4)                 (1e-3; transistor run)
+=============== ============= ============= ====================== ======================
+tt, +0.25       0.25085       0.25097       1350                   490; 377
+ss_cold, -0.25  -0.28149      -0.28113      1474                   539; 419
+=============== ============= ============= ====================== ======================
+
+The bench's CPU time includes about 2 minutes of the model's characterisation. The transistor
+run is 3.2 to 3.3 times faster, and the figures differ by 0.00012 and 0.00036.
+
+Quantizer bench on the bias block
+---------------------------------
+With benches/fixture.sp and the bias block in place of the ideal vx, vcrf and bias sources,
+the quantizer bench gave 1000 ns at ss_cold in both cases (scratch run of the deck of commit
+1940e6c with more vectors saved and the earlier -20 uA first input). The
+comparator and its bias were not the cause. S/H-A2 sampled the -20 uA first input and, one
+period later, the +200 nA input, but its memory capacitor, charged through the zero resistor,
+still lagged the gate at the end of that phi1. Its held differential came out at -0.09 mV, where
+a run that started from -2 uA held +0.40 mV, so the copy reached the comparator with the wrong
+sign. The S/H kept about 0.5 mV of the 63 mV step, about 1%, which is the slow tail that
+sh_step reports for the first-cut cell. The landed deck with an ideal vx of 0.45 V (the bias
+block gives 0.42 V at ss_cold) had passed.
+
+The first decision is now made at ∓2 uA, whose residue of about 20 nA stays well below the
+200 nA under test, while the comparator still has to reverse its previous decision. `signoff sim
+signoff/sidsm.toml quantizer --corner CORNER` at commit 1940e6c gave resolve_ns 1.27 at tt, 1.36
+at ss_cold and 1.29 at ff_hot. With the comparator's reset devices tied to avdd, as in the
+planted fault, the same deck gave 1000 at tt (scratch run on the patched netlist).
+
+Start-up bench shortened
+------------------------
+bias_startup simulates the whole modulator, because the X nodes stay near vx only while the loop
+keeps the integrator states bounded. Each case ran a 2 us reference from the working point and
+then the supply ramp with 6 us after it, at about 5 s of CPU a period like a whole-circuit run
+(tt, 10 ns ramp: 396 CPU seconds, settle_us 2.2824). The reference's targets, the integrator
+currents averaged over its last period, moved by less than 0.05% between 0.8 and 2 us of that
+run, and settle_us did not change, so the reference now runs 1 us. The 6 us after the ramp stay,
+because ss_cold with the 10 us ramp needs 5.87 us and a shorter window would print 1000 there.
+The looser tolerances of modulator_dc ran the tt case in 127 CPU seconds, but moved settle_us to
+1.9894 us, so the bench keeps the sign-off options.
