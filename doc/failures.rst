@@ -316,12 +316,14 @@ looser run at commit 14cf03f, where neither looser run stopped:
 corner, dcin    bit_mean      bit_mean      CPU s of the bench     CPU s of the bench
                 (1e-4)        (1e-3)        (1e-4)                 (1e-3; transistor run)
 =============== ============= ============= ====================== ======================
-tt, +0.25       0.25085       0.25097       1350                   490; 377
-ss_cold, -0.25  -0.28149      -0.28113      1474                   539; 419
+tt, +0.25       0.25085       0.25097       1352                   491; 377
+ss_cold, -0.25  -0.28149      -0.28113      1477                   540; 419
 =============== ============= ============= ====================== ======================
 
-The bench's CPU time includes about 2 minutes of the model's characterisation. The transistor
-run is 3.2 to 3.3 times faster, and the figures differ by 0.00012 and 0.00036.
+The bench's CPU time (user and system, from `/usr/bin/time`) includes about 2 minutes of the
+model's characterisation. The transistor
+run is 3.2 to 3.3 times faster, and the figures differ by 0.00012 and 0.00036. KLU in the looser
+run at tt took 409 CPU seconds against 377 without it, so the deck leaves it out.
 
 Quantizer bench on the bias block
 ---------------------------------

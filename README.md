@@ -231,14 +231,36 @@ row.
 
 `.ci/run` on a clean clone of commit bf53665 with 8 cores took 92 minutes of wall time and
 614 CPU-minutes, nearly all of it in the sidsm sign-off run (81 minutes for its rows and 8.5 for
-its faults). A whole-circuit run (modulator_dc, 263 periods) took 20 to 31 CPU-minutes in the runs of
-commit 8143e6a and before (not timed in this one), and the model's dc characterisation adds about
-2 to each run without mismatch (113 to 135 CPU-seconds in `signoff sim` at tt and ss_cold). The short benches take 1
-to 2 CPU-minutes each at one corner, bias_startup about 14 a case, model_sndr about 5 a corner,
-the decimator's flow about 4, the sample-and-hold run 2 minutes of wall time and the drawn cell's
-checks under a minute. The aim is 8 CPU-minutes a whole-circuit run and 150 for the whole of
-`.ci/run`. On a machine with 2 cores CI would not fit in two hours, which `signoff/pending` lists
-(run_time), with the attempts at a faster run in doc/failures.rst.
+its faults). Most of it went into the 18 whole-circuit runs of modulator_dc at 20 to 31
+CPU-minutes each and the six start-up cases at about 14 each.
+
+modulator_dc now runs its transistor deck at reltol 1e-3 with chgtol 1e-13 and reruns it at the
+sign-off reltol of 1e-4 only after a time-step stop (Design failures, Looser tolerances with a
+rerun after a stop). A first run that finishes takes 6 to 7 CPU-minutes, against 21 to 23 at
+reltol 1e-4, and one that stops adds the part that it ran to a baseline run. bias_startup runs
+its working-point reference for 1 us instead of 2. `.ci/run` has not been timed since. The table
+gives each bench's CPU time at tt, measured with `/usr/bin/time` around
+`signoff sim signoff/sidsm.toml BENCH --corner tt -j 1` (user and system time).
+
+| bench | CPU s | commit | runs |
+|---|---|---|---|
+| modulator_dc | 491 | 14cf03f | dcin = +0.25 alone: 377 s transistor run, 112 s characterisation (1352 s at reltol 1e-4, commit 3fe6134) |
+| bias_startup | 1197 | e51dbe3 | 10 ns and 10 us ramps, two at once (-j 2) |
+| sh_transfer | 132 | 624cf42 | |
+| sh_step | 88 | 624cf42 | |
+| fmc_loop | 52 | 624cf42 | |
+| quantizer | 65 | 1940e6c | |
+| dac | 4 | 624cf42 | |
+| noise | 17 | 624cf42 | |
+| model_sndr | 290 | 624cf42 | |
+| decimator_bench | 4 | 624cf42 | |
+| decimator_reset | 1 | 624cf42 | |
+| decimator_flow | 220 | 624cf42 | on the flow's own two cores |
+
+A whole sign-off run holds 18 modulator_dc runs (three inputs at each corner and three mismatch
+samples of each input at tt, the model only without mismatch), six start-up cases and the short
+benches at each corner. The aim is 10 CPU-minutes a whole-circuit run and about 200 for the
+whole of `.ci/run`, and `signoff/pending` lists what is still over (run_time).
 
 ## Status
 
