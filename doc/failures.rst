@@ -308,9 +308,9 @@ second run, still fails the bench. The bench prints the tolerances that gave its
 
 A middle run at reltol 1e-4 with chgtol 1e-13 was left out. Such runs stopped too in the scratch
 runs above, and three runs in a row could cost nearly twice a baseline run, past the bench's 45
-minutes. `signoff sim signoff/sidsm.toml modulator_dc --corner
-CORNER --at dcin=DCIN --samples 0` gave these figures, the baseline at commit 3fe6134 and the
-looser run at commit 14cf03f, where neither looser run stopped:
+minutes. `signoff sim signoff/sidsm.toml modulator_dc --corner CORNER --at dcin=DCIN --samples 0`
+gave these figures, the baseline at commit 3fe6134 and the looser run at commit 14cf03f, where
+neither looser run stopped:
 
 =============== ============= ============= ====================== ======================
 corner, dcin    bit_mean      bit_mean      CPU s of the bench     CPU s of the bench
@@ -321,22 +321,22 @@ ss_cold, -0.25  -0.28149      -0.28113      1477                   540; 419
 =============== ============= ============= ====================== ======================
 
 The bench's CPU time (user and system, from `/usr/bin/time`) includes about 2 minutes of the
-model's characterisation. The transistor
-run is 3.2 to 3.3 times faster, and the figures differ by 0.00012 and 0.00036. KLU in the looser
-run at tt took 409 CPU seconds against 377 without it, so the deck leaves it out.
+model's characterisation. The transistor run is 3.2 to 3.3 times faster, and the figures differ by
+0.00012 and 0.00036. The analog power agreed to five digits, and pin_swing_mv moved from 35.77 to
+36.96 mV at tt and from 90.55 to 92.90 mV at ss_cold, both far over the 20 mV row. KLU in the
+looser run at tt took 409 CPU seconds against 377 without it, so the deck leaves it out.
 
 Quantizer bench on the bias block
 ---------------------------------
-With benches/fixture.sp and the bias block in place of the ideal vx, vcrf and bias sources,
-the quantizer bench gave 1000 ns at ss_cold in both cases (scratch run of the deck of commit
-1940e6c with more vectors saved and the earlier -20 uA first input). The
-comparator and its bias were not the cause. S/H-A2 sampled the -20 uA first input and, one
-period later, the +200 nA input, but its memory capacitor, charged through the zero resistor,
-still lagged the gate at the end of that phi1. Its held differential came out at -0.09 mV, where
-a run that started from -2 uA held +0.40 mV, so the copy reached the comparator with the wrong
-sign. The S/H kept about 0.5 mV of the 63 mV step, about 1%, which is the slow tail that
-sh_step reports for the first-cut cell. The landed deck with an ideal vx of 0.45 V (the bias
-block gives 0.42 V at ss_cold) had passed.
+With benches/fixture.sp and the bias block in place of the ideal vx, vcrf and bias sources, the
+quantizer bench gave 1000 ns at ss_cold in both cases (scratch run of the deck of commit 1940e6c
+with more vectors saved and the earlier -20 uA first input). The comparator and its bias were not
+the cause. S/H-A2 sampled the -20 uA first input and, one period later, the +200 nA input, but its
+memory capacitor, charged through the zero resistor, still lagged the gate at the end of that phi1.
+Its held differential came out at -0.09 mV, where a run that started from -2 uA held +0.40 mV, so
+the copy reached the comparator with the wrong sign. The S/H kept about 0.5 mV of the 63 mV step,
+about 1%, which is the slow tail that sh_step reports for the first-cut cell. The landed deck with
+an ideal vx of 0.45 V (the bias block gives 0.42 V at ss_cold) had passed.
 
 The first decision is now made at ∓2 uA, whose residue of about 20 nA stays well below the
 200 nA under test, while the comparator still has to reverse its previous decision. `signoff sim
