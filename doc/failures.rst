@@ -307,10 +307,11 @@ second run, still fails the bench. The bench prints the tolerances that gave its
 (tolerance_reltol, tolerance_chgtol), the number of runs and the CPU seconds of each.
 
 A middle run at reltol 1e-4 with chgtol 1e-13 was left out. Such runs stopped too in the scratch
-runs above, and three runs in a row could cost nearly twice a baseline run, past the bench's 45
-minutes. `signoff sim signoff/sidsm.toml modulator_dc --corner CORNER --at dcin=DCIN --samples 0`
-gave these figures, the baseline at commit 3fe6134 and the looser run at commit 14cf03f, where
-neither looser run stopped:
+runs above, and three runs in a row could cost nearly twice a baseline run, close to an hour at
+ff_hot, where a baseline run takes about 30 CPU-minutes. The bench is allowed 60 minutes, because a
+looser run that stops late is followed by a whole baseline run. `signoff sim signoff/sidsm.toml
+modulator_dc --corner CORNER --at dcin=DCIN --samples 0` gave these figures, the baseline at commit
+3fe6134 and the looser run at commit 14cf03f, where neither looser run stopped:
 
 =============== ============= ============= ====================== ======================
 corner, dcin    bit_mean      bit_mean      CPU s of the bench     CPU s of the bench
