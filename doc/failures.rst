@@ -327,6 +327,30 @@ model's characterisation. The transistor run is 3.2 to 3.3 times faster, and the
 36.96 mV at tt and from 90.55 to 92.90 mV at ss_cold, both far over the 20 mV row. KLU in the
 looser run at tt took 409 CPU seconds against 377 without it, so the deck leaves it out.
 
+The other inputs at commit 14cf03f (`signoff sim signoff/sidsm.toml modulator_dc --corner CORNER
+--samples 0`, several runs at once on a loaded machine) gave these runs:
+
+=============== ======================================= =========== ===========
+corner, dcin    looser run                              CPU s       CPU s
+                                                        (1e-3)      (1e-4)
+=============== ======================================= =========== ===========
+ff_hot, +0.25   finished                                550
+ff_hot, 0       stopped at 19.58 us, node iinp          343         2021
+ff_hot, -0.25   stopped at 23.98 us, node iinp          467         2068
+ss_cold, 0      stopped at 16.36 us, node iinp          407         1749
+tt, -0.25       finished                                443
+tt, 0           stopped at 14.60 us, node iinp          about 280   unfinished
+ss_cold, +0.25  finished                                481
+=============== ======================================= =========== ===========
+
+So four of the nine looser runs stopped, each late in the run and at the pin node, and the
+reruns at ff_hot took 34 to 35 CPU-minutes, which with the part run and the model's
+characterisation brought one bench run to 44 minutes. The looser run also reads the pin swing
+low at ff_hot: 47.66 mV at +0.25, where the runs at reltol 1e-4 read 103.45 and 103.61 mV at 0
+and -0.25 and the sign-off run of commit 8143e6a read 104.0 mV, as the scratch runs with chgtol
+had shown (First-cut steering phases break before make). The cause was not traced, and a
+pin_swing_mv figure from a looser run is not to be trusted at ff_hot.
+
 Quantizer bench on the bias block
 ---------------------------------
 With benches/fixture.sp and the bias block in place of the ideal vx, vcrf and bias sources, the
