@@ -339,7 +339,7 @@ ff_hot, 0       stopped at 19.58 us, node iinp          343         2021
 ff_hot, -0.25   stopped at 23.98 us, node iinp          467         2068
 ss_cold, 0      stopped at 16.36 us, node iinp          407         1749
 tt, -0.25       finished                                443
-tt, 0           stopped at 14.60 us, node iinp          about 280   unfinished
+tt, 0           stopped at 14.60 us, node iinp          278         1398
 ss_cold, +0.25  finished                                481
 =============== ======================================= =========== ===========
 
