@@ -238,7 +238,7 @@ modulator_dc now runs its transistor deck at reltol 1e-3 with chgtol 1e-13 and r
 sign-off reltol of 1e-4 only after a time-step stop (Design failures, Looser tolerances with a
 rerun after a stop). A first run that finishes took 6 to 9 CPU-minutes, against 21 to 35 at reltol
 1e-4, and one that stops adds the part that it ran to a baseline run. Four of the first nine such
-runs stopped late, and the eight that ended took about three quarters of the time of runs at reltol
+runs stopped late, and the nine took about three quarters of the time of runs at reltol
 1e-4. bias_startup runs its working-point reference for 1 us instead of 2. `.ci/run` has not been
 timed since. The table gives each bench's CPU time at tt, measured with `/usr/bin/time` around
 `signoff sim signoff/sidsm.toml BENCH --corner tt -j 1` (user and system time).
