@@ -345,11 +345,11 @@ ss_cold, +0.25  finished                                481
 
 So four of the nine looser runs stopped, each late in the run and at the pin node, and the
 reruns at ff_hot took 34 to 35 CPU-minutes, which with the part run and the model's
-characterisation brought one bench run to 44 minutes. The looser run also reads the pin swing
-low at ff_hot: 47.66 mV at +0.25, where the runs at reltol 1e-4 read 103.45 and 103.61 mV at 0
-and -0.25 and the sign-off run of commit 8143e6a read 104.0 mV, as the scratch runs with chgtol
-had shown (First-cut steering phases break before make). The cause was not traced, and a
-pin_swing_mv figure from a looser run is not to be trusted at ff_hot.
+characterisation brought one bench run to 44 minutes. At ff_hot the looser run read a pin swing
+of 47.66 mV at +0.25, and the reruns at reltol 1e-4 read 103.45 and 103.61 mV at 0 and -0.25.
+Those are different inputs, and the noise bench's run with the resized dump at reltol 1e-4 read
+43.9 mV at +0.25, so the two tolerances have been compared on the pin swing only at tt and
+ss_cold, where they agree within 3%.
 
 Quantizer bench on the bias block
 ---------------------------------
@@ -363,11 +363,11 @@ the copy reached the comparator with the wrong sign. The S/H kept about 0.5 mV o
 about 1%, which is the slow tail that sh_step reports for the first-cut cell. The landed deck with
 an ideal vx of 0.45 V (the bias block gives 0.42 V at ss_cold) had passed.
 
-The first decision is now made at ∓2 uA, whose residue of about 20 nA stays well below the
-200 nA under test, while the comparator still has to reverse its previous decision. `signoff sim
-signoff/sidsm.toml quantizer --corner CORNER` at commit 1940e6c gave resolve_ns 1.27 at tt, 1.36
-at ss_cold and 1.29 at ff_hot. With the comparator's reset devices tied to avdd, as in the
-planted fault, the same deck gave 1000 at tt (scratch run on the patched netlist).
+A first decision at ∓2 uA instead gave resolve_ns 1.27 at tt, 1.36 at ss_cold and 1.29 at ff_hot
+(commit 1940e6c), but resolve_ns is defined after a -20 or +20 uA decision, so the deck keeps those
+inputs and the row is missed at ss_cold until the S/H settles. With the resized dump the deck gave
+1.19 ns at tt, 1000 at ss_cold and 1.23 ns at ff_hot (`signoff sim signoff/sidsm.toml quantizer
+--corner CORNER` at commit 0b39b14).
 
 Start-up bench shortened
 ------------------------
