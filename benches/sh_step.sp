@@ -2,6 +2,8 @@ sh_step: settling of the held charge after input steps, integrator-1 and integra
 .include spice/sample_hold.spice
 .include spice/steer.spice
 .include spice/integrator.spice
+.include spice/sample_hold2.spice
+.include spice/integrator2.spice
 .include benches/fixture.sp
 
 * the cell samples the start current once, and the step comes in the next phi1
@@ -15,23 +17,25 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * bias, clocks and the dump
-xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 
 * an integrator as in the modulator: its S/H-A is the cell under test, and S/H-B samples it
 * in phi2 and returns it in phi1, so the pins give the step between two held states
 .if (stage == 1)
-xint avdd 0 dvdd 0 xp xn s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vcrf
+xint avdd 0 dvdd 0 xp xn s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vz
 + dump dump dump dump integrator
-xcxp xp 0 cap_cmim w=23u l=23u m=1
-xcxn xn 0 cap_cmim w=23u l=23u m=1
+xcxp xp 0 cap_cmim w=50u l=50u m=1
+xcxn xn 0 cap_cmim w=50u l=50u m=1
 vsink2a ib2a avdd 0
 vsink2b ib2b avdd 0
 vsinkcmp ibcmp avdd 0
 .else
-xint avdd 0 dvdd 0 xp xn s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vcrf
-+ cap can dump dump integrator
+xint avdd 0 dvdd 0 xp xn s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vz
++ cap can dump dump integrator2
+xcxp xp 0 cap_cmim w=20u l=20u m=1
+xcxn xn 0 cap_cmim w=20u l=20u m=1
 vsink1a ib1a avdd 0
 vsink1b ib1b avdd 0
 xcmp avdd 0 dvdd 0 can cap k kb ibcmp vx decision comparator

@@ -16,7 +16,7 @@ vdvdd dvdd 0 {dvdd}
 vsupply avdd avdd_dut 0
 
 * bias, clocks and the dump
-xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 vsink2a ib2a avdd 0
@@ -24,14 +24,14 @@ vsink2b ib2b avdd 0
 vsinkcmp ibcmp avdd 0
 
 * integrator 1 as in the modulator, with meters in the X ports of S/H-A
-xa avdd_dut 0 xpa xna s1 s1b ra rab ib1a vx vcrf dump dump dump dump sample_hold
+xa avdd_dut 0 xpa xna s1 s1b ra rab ib1a vx vz dump dump dump dump sample_hold
 vmp xp xpa 0
 vmn xn xna 0
-xb avdd 0 xp xn s2 s2b 0 dvdd ib1b vx vcrf dump dump cmp cmn sample_hold
+xb avdd 0 xp xn s2 s2b 0 dvdd ib1b vx vz dump dump cmp cmn sample_hold
 xcmp xp dump cmp c1 c1b 0 steer
 xcmn xn dump cmn c1 c1b 0 steer
-xcxp xp 0 cap_cmim w=23u l=23u m=1
-xcxn xn 0 cap_cmim w=23u l=23u m=1
+xcxp xp 0 cap_cmim w=50u l=50u m=1
+xcxn xn 0 cap_cmim w=50u l=50u m=1
 
 * pins in phi1, dac estimate and wires
 xpinp xp dump iinp c1 c1b 0 steer

@@ -11,20 +11,25 @@ vtap_cmp avdd avdd_cmp 0
 vtap_bias avdd avdd_bias 0
 
 * bias and clocks
-xbias avdd_bias avss iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd_bias avss iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd dvss phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstb clockgen
 xdump avdd_dump avss vx ibdump dump dump
 
-* integrator 1's X nodes get 0.8 pF so that S/H-B1, sampling without the pins, keeps its phase margin
-xcx1p x1p avss cap_cmim w=23u l=23u m=1
-xcx1n x1n avss cap_cmim w=23u l=23u m=1
+* integrator 1's X nodes carry 2 pF of their own: the pins reach X through switches of a few
+* kilohm at ss_cold, so both cells of integrator 1 close their loops on this capacitor
+xcx1p x1p avss cap_cmim w=50u l=50u m=1
+xcx1n x1n avss cap_cmim w=50u l=50u m=1
 
 * integrator 1 takes the pins and dac1, and its S/H-B copy feeds integrator 2
 * copies that nothing reads cancel on the dump
-xint1 avdd_int1 avss dvdd dvss x1p x1n s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vcrf
+xint1 avdd_int1 avss dvdd dvss x1p x1n s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vz
 + dump dump cb1p cb1n integrator
-xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vcrf
-+ ca2p ca2n dump dump integrator
+xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vz
++ ca2p ca2n dump dump integrator2
+
+* integrator 2's X nodes: a small mim sets the loop crossover of its cells
+xcx2p x2p avss cap_cmim w=20u l=20u m=1
+xcx2n x2n avss cap_cmim w=20u l=20u m=1
 
 * summing nodes in phi1, dump otherwise
 xpinp x1p dump iinp c1 c1b avss steer

@@ -8,7 +8,7 @@ C {iopin.sym} -700 -300 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -700 -280 0 0 {name=p2 lab=avss}
 C {ipin.sym} -700 -260 0 0 {name=p3 lab=iref}
 C {opin.sym} -700 -240 0 0 {name=p4 lab=vx}
-C {opin.sym} -700 -220 0 0 {name=p5 lab=vcrf}
+C {opin.sym} -700 -220 0 0 {name=p5 lab=vz}
 C {opin.sym} -700 -200 0 0 {name=p6 lab=vbn}
 C {opin.sym} -700 -180 0 0 {name=p7 lab=vbcn}
 C {opin.sym} -700 -160 0 0 {name=p8 lab=vbp}
@@ -39,22 +39,11 @@ C {sg13g2_pr/rppd.sym} 2200 250 0 0 {name=R1 w=2u l=0.5u model=rppd body=avss sp
 C {lab_pin.sym} 2200 220 0 0 {name=l9 lab=iref}
 C {lab_pin.sym} 2200 280 0 0 {name=l10 lab=vbn}
 T {gate link: 100 ohm, carries no dc} 2240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 -300 0 0 {name=R2 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -300 0 0 {name=R2 w=0.5u l=104u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -330 0 0 {name=l11 lab=avdd}
 N 1520 -270 1520 -250 {}
-N 1520 -250 1520 -230 {}
-C {lab_pin.sym} 1520 -250 0 0 {name=l12 lab=rbn1}
-T {feed: 14 uA from avdd} 1560 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 -200 0 0 {name=R3 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
-N 1520 -170 1520 -150 {}
-N 1520 -150 1520 -130 {}
-C {lab_pin.sym} 1520 -150 0 0 {name=l14 lab=rbn2}
-C {sg13g2_pr/rppd.sym} 1520 -100 0 0 {name=R4 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
-N 1520 -70 1520 -50 {}
-N 1520 -50 1520 -30 {}
-C {lab_pin.sym} 1520 -50 0 0 {name=l16 lab=rbn3}
-C {sg13g2_pr/rppd.sym} 1520 0 0 0 {name=R5 w=0.5u l=26u model=rppd body=avss spiceprefix=X b=0 m=1}
-N 1520 30 1520 70 {}
+C {lab_pin.sym} 1520 -250 0 0 {name=l12 lab=vbcn0}
+T {feed: 14 uA from avdd at ss_cold, more at ff_hot} 1560 -250 0 0 0.2 0.2 {}
 N 1520 70 1520 120 {}
 C {lab_pin.sym} 1520 70 0 0 {name=l18 lab=vbcn0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -294,114 +283,6 @@ C {lab_pin.sym} 1780 1050 0 0 {name=l140 lab=vbn}
 N 1820 1080 1820 1100 {}
 C {lab_pin.sym} 1820 1100 0 1 {name=l141 lab=avss}
 N 1820 1050 1820 1080 {}
-C {sg13g2_pr/rppd.sym} -1500 900 0 0 {name=R6 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -1500 930 0 0 {name=l144 lab=avss}
-T {divider: 27 units of 4.3 kohm, ratios 7/27 and 10/27 of avdd} -1460 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1500 800 0 0 {name=R7 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 830 -1500 850 {}
-N -1500 850 -1500 870 {}
-C {lab_pin.sym} -1500 850 0 0 {name=l146 lab=d1}
-C {sg13g2_pr/rppd.sym} -1500 700 0 0 {name=R8 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 730 -1500 750 {}
-N -1500 750 -1500 770 {}
-C {lab_pin.sym} -1500 750 0 0 {name=l148 lab=d2}
-C {sg13g2_pr/rppd.sym} -1500 600 0 0 {name=R9 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 630 -1500 650 {}
-N -1500 650 -1500 670 {}
-C {lab_pin.sym} -1500 650 0 0 {name=l150 lab=d3}
-C {sg13g2_pr/rppd.sym} -1500 500 0 0 {name=R10 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 530 -1500 550 {}
-N -1500 550 -1500 570 {}
-C {lab_pin.sym} -1500 550 0 0 {name=l152 lab=d4}
-C {sg13g2_pr/rppd.sym} -1500 400 0 0 {name=R11 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 430 -1500 450 {}
-N -1500 450 -1500 470 {}
-C {lab_pin.sym} -1500 450 0 0 {name=l154 lab=d5}
-C {sg13g2_pr/rppd.sym} -1500 300 0 0 {name=R12 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 330 -1500 350 {}
-N -1500 350 -1500 370 {}
-C {lab_pin.sym} -1500 350 0 0 {name=l156 lab=d6}
-C {sg13g2_pr/rppd.sym} -1500 200 0 0 {name=R13 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 230 -1500 250 {}
-N -1500 250 -1500 270 {}
-C {lab_pin.sym} -1500 250 0 0 {name=l158 lab=vcrf}
-C {sg13g2_pr/rppd.sym} -1500 100 0 0 {name=R14 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 130 -1500 150 {}
-N -1500 150 -1500 170 {}
-C {lab_pin.sym} -1500 150 0 0 {name=l160 lab=d8}
-C {sg13g2_pr/rppd.sym} -1500 0 0 0 {name=R15 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 30 -1500 50 {}
-N -1500 50 -1500 70 {}
-C {lab_pin.sym} -1500 50 0 0 {name=l162 lab=d9}
-C {sg13g2_pr/rppd.sym} -1500 -100 0 0 {name=R16 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -70 -1500 -50 {}
-N -1500 -50 -1500 -30 {}
-C {lab_pin.sym} -1500 -50 0 0 {name=l164 lab=vx}
-C {sg13g2_pr/rppd.sym} -1500 -200 0 0 {name=R17 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -170 -1500 -150 {}
-N -1500 -150 -1500 -130 {}
-C {lab_pin.sym} -1500 -150 0 0 {name=l166 lab=d11}
-C {sg13g2_pr/rppd.sym} -1500 -300 0 0 {name=R18 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -270 -1500 -250 {}
-N -1500 -250 -1500 -230 {}
-C {lab_pin.sym} -1500 -250 0 0 {name=l168 lab=d12}
-C {sg13g2_pr/rppd.sym} -1500 -400 0 0 {name=R19 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -370 -1500 -350 {}
-N -1500 -350 -1500 -330 {}
-C {lab_pin.sym} -1500 -350 0 0 {name=l170 lab=d13}
-C {sg13g2_pr/rppd.sym} -1500 -500 0 0 {name=R20 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -470 -1500 -450 {}
-N -1500 -450 -1500 -430 {}
-C {lab_pin.sym} -1500 -450 0 0 {name=l172 lab=d14}
-C {sg13g2_pr/rppd.sym} -1500 -600 0 0 {name=R21 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -570 -1500 -550 {}
-N -1500 -550 -1500 -530 {}
-C {lab_pin.sym} -1500 -550 0 0 {name=l174 lab=d15}
-C {sg13g2_pr/rppd.sym} -1500 -700 0 0 {name=R22 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -670 -1500 -650 {}
-N -1500 -650 -1500 -630 {}
-C {lab_pin.sym} -1500 -650 0 0 {name=l176 lab=d16}
-C {sg13g2_pr/rppd.sym} -1500 -800 0 0 {name=R23 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -770 -1500 -750 {}
-N -1500 -750 -1500 -730 {}
-C {lab_pin.sym} -1500 -750 0 0 {name=l178 lab=d17}
-C {sg13g2_pr/rppd.sym} -1500 -900 0 0 {name=R24 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -870 -1500 -850 {}
-N -1500 -850 -1500 -830 {}
-C {lab_pin.sym} -1500 -850 0 0 {name=l180 lab=d18}
-C {sg13g2_pr/rppd.sym} -1500 -1000 0 0 {name=R25 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -970 -1500 -950 {}
-N -1500 -950 -1500 -930 {}
-C {lab_pin.sym} -1500 -950 0 0 {name=l182 lab=d19}
-C {sg13g2_pr/rppd.sym} -1500 -1100 0 0 {name=R26 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -1070 -1500 -1050 {}
-N -1500 -1050 -1500 -1030 {}
-C {lab_pin.sym} -1500 -1050 0 0 {name=l184 lab=d20}
-C {sg13g2_pr/rppd.sym} -1500 -1200 0 0 {name=R27 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -1170 -1500 -1150 {}
-N -1500 -1150 -1500 -1130 {}
-C {lab_pin.sym} -1500 -1150 0 0 {name=l186 lab=d21}
-C {sg13g2_pr/rppd.sym} -1500 -1300 0 0 {name=R28 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -1270 -1500 -1250 {}
-N -1500 -1250 -1500 -1230 {}
-C {lab_pin.sym} -1500 -1250 0 0 {name=l188 lab=d22}
-C {sg13g2_pr/rppd.sym} -1500 -1400 0 0 {name=R29 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -1370 -1500 -1350 {}
-N -1500 -1350 -1500 -1330 {}
-C {lab_pin.sym} -1500 -1350 0 0 {name=l190 lab=d23}
-C {sg13g2_pr/rppd.sym} -1500 -1500 0 0 {name=R30 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -1470 -1500 -1450 {}
-N -1500 -1450 -1500 -1430 {}
-C {lab_pin.sym} -1500 -1450 0 0 {name=l192 lab=d24}
-C {sg13g2_pr/rppd.sym} -1500 -1600 0 0 {name=R31 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-N -1500 -1570 -1500 -1550 {}
-N -1500 -1550 -1500 -1530 {}
-C {lab_pin.sym} -1500 -1550 0 0 {name=l194 lab=d25}
-C {sg13g2_pr/rppd.sym} -1500 -1700 0 0 {name=R32 w=0.5u l=8u model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -1500 -1730 0 0 {name=l195 lab=avdd}
-N -1500 -1670 -1500 -1650 {}
-N -1500 -1650 -1500 -1630 {}
-C {lab_pin.sym} -1500 -1650 0 0 {name=l196 lab=d26}
 C {sg13g2_pr/cap_cmim.sym} -200 450 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 420 0 0 {name=l197 lab=vx}
 C {lab_pin.sym} -200 480 0 0 {name=l198 lab=avss}
@@ -410,10 +291,10 @@ C {sg13g2_pr/cap_cmim.sym} -200 600 0 0 {name=C2 model=cap_cmim w=40u l=40u m=1 
 C {lab_pin.sym} -200 570 0 0 {name=l199 lab=vx}
 C {lab_pin.sym} -200 630 0 0 {name=l200 lab=avss}
 T {vx: second half} -160 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 750 0 0 {name=C3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} -200 720 0 0 {name=l201 lab=vcrf}
+C {sg13g2_pr/cap_cmim.sym} -200 750 0 0 {name=C3 model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 720 0 0 {name=l201 lab=vz}
 C {lab_pin.sym} -200 780 0 0 {name=l202 lab=avss}
-T {vcrf: 1.3 pF} -160 800 0 0 0.2 0.2 {}
+T {vz: 0.3 pF} -160 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 100 0 0 {name=C4 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 70 0 0 {name=l203 lab=vbcn}
 C {lab_pin.sym} 2900 130 0 0 {name=l204 lab=avss}
@@ -447,6 +328,37 @@ C {lab_pin.sym} 3150 -130 0 0 {name=l217 lab=vbcp}
 C {lab_pin.sym} 3150 -70 0 0 {name=l218 lab=avss}
 T {wire estimate} 3190 -50 0 0 0.2 0.2 {}
 C {capa.sym} 0 900 0 0 {name=Cw6 m=1 value=10f}
-C {lab_pin.sym} 0 870 0 0 {name=l219 lab=vcrf}
+C {lab_pin.sym} 0 870 0 0 {name=l219 lab=vz}
 C {lab_pin.sym} 0 930 0 0 {name=l220 lab=avss}
 T {wire estimate} 40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 250 0 0 {name=M46 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1520 250 0 0 {name=l308 lab=vbp}
+C {lab_pin.sym} -1480 220 0 1 {name=l309 lab=avdd}
+N -1480 250 -1440 250 {}
+N -1440 220 -1440 250 {}
+N -1480 220 -1440 220 {}
+T {pmos unit pair: 14 uA into the vz diode} -1420 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 400 0 0 {name=M47 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1520 400 0 0 {name=l310 lab=vbcp}
+C {lab_pin.sym} -1460 400 0 1 {name=l311 lab=avdd}
+N -1480 400 -1460 400 {}
+N -1480 280 -1480 370 {}
+C {lab_pin.sym} -1480 325 0 1 {name=l316 lab=ypz}
+T {pmos cascode} -1420 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1500 550 0 0 {name=M48 l=1u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1480 430 -1480 520 {}
+C {lab_pin.sym} -1480 475 0 1 {name=l312 lab=vz}
+N -1520 550 -1540 550 {}
+N -1540 475 -1540 550 {}
+N -1540 475 -1480 475 {}
+C {lab_pin.sym} -1480 580 0 1 {name=l313 lab=avss}
+N -1480 550 -1460 550 {}
+C {lab_pin.sym} -1460 550 0 1 {name=l314 lab=avss}
+T {vz diode: integrator-1 memory at j density, the reset level of every memory gate} -1420 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1480 -250 0 0 {name=R5 w=0.5u l=119u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1480 -280 0 1 {name=l330 lab=avdd}
+N -1480 -220 -1480 -130 {}
+C {lab_pin.sym} -1480 -175 0 1 {name=l331 lab=vx}
+T {vx divider: 0.38 of avdd, 12 uA} -1420 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1480 -100 0 0 {name=R6 w=0.5u l=73u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1480 -70 0 1 {name=l332 lab=avss}
