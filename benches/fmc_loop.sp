@@ -24,8 +24,8 @@ vbiasb ibb ib1b 0
 vsink2a ib2a avdd 0
 vsink2b ib2b avdd 0
 vsinkcmp ibcmp avdd 0
-xcxp xp 0 cap_cmim w=50u l=50u m=1
-xcxn xn 0 cap_cmim w=50u l=50u m=1
+xcxp xp 0 cap_cmim w=64u l=64u m=1
+xcxn xn 0 cap_cmim w=64u l=64u m=1
 xcellbias avdd 0 iba vbn_a vbt_a xbias
 xdut avdd 0 xp xs gp s1 s1b ra rab iba vbt_a vx vz vbn_a fmc
 xpair avdd 0 xn xn gn s1 s1b ra rab iba vbt_a vx vz vbn_a fmc
@@ -36,8 +36,8 @@ vbiasa iba ib2a 0
 vbiasb ibb ib2b 0
 vsink1a ib1a avdd 0
 vsink1b ib1b avdd 0
-xcxp xp 0 cap_cmim w=20u l=20u m=1
-xcxn xn 0 cap_cmim w=20u l=20u m=1
+xcxp xp 0 cap_cmim w=26u l=26u m=1
+xcxn xn 0 cap_cmim w=26u l=26u m=1
 xcellbias avdd 0 iba vbn_a vbt_a xbias
 xdut avdd 0 xp xs gp s1 s1b ra rab iba vbt_a vx vz vbn_a fmc2
 xpair avdd 0 xn xn gn s1 s1b ra rab iba vbt_a vx vz vbn_a fmc2

@@ -26,16 +26,16 @@ xdump avdd 0 vx ibdump dump dump
 .if (stage == 1)
 xint avdd 0 dvdd 0 xp xn s1 s1b s2 s2b ra rab c1 c1b dump ib1a ib1b vx vz
 + dump dump dump dump integrator
-xcxp xp 0 cap_cmim w=50u l=50u m=1
-xcxn xn 0 cap_cmim w=50u l=50u m=1
+xcxp xp 0 cap_cmim w=64u l=64u m=1
+xcxn xn 0 cap_cmim w=64u l=64u m=1
 vsink2a ib2a avdd 0
 vsink2b ib2b avdd 0
 vsinkcmp ibcmp avdd 0
 .else
 xint avdd 0 dvdd 0 xp xn s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2b vx vz
 + cap can dump dump integrator2
-xcxp xp 0 cap_cmim w=20u l=20u m=1
-xcxn xn 0 cap_cmim w=20u l=20u m=1
+xcxp xp 0 cap_cmim w=26u l=26u m=1
+xcxn xn 0 cap_cmim w=26u l=26u m=1
 vsink1a ib1a avdd 0
 vsink1b ib1b avdd 0
 xcmp avdd 0 dvdd 0 can cap k kb ibcmp vx decision comparator

@@ -30,8 +30,8 @@ vmn xn xna 0
 xb avdd 0 xp xn s2 s2b 0 dvdd ib1b vx vz dump dump cmp cmn sample_hold
 xcmp xp dump cmp c1 c1b 0 steer
 xcmn xn dump cmn c1 c1b 0 steer
-xcxp xp 0 cap_cmim w=50u l=50u m=1
-xcxn xn 0 cap_cmim w=50u l=50u m=1
+xcxp xp 0 cap_cmim w=64u l=64u m=1
+xcxn xn 0 cap_cmim w=64u l=64u m=1
 
 * pins in phi1, dac estimate and wires
 xpinp xp dump iinp c1 c1b 0 steer

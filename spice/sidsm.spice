@@ -17,8 +17,8 @@ xdump avdd_dump avss vx ibdump dump dump
 
 * integrator 1's X nodes carry 2 pF of their own: the pins reach X through switches of a few
 * kilohm at ss_cold, so both cells of integrator 1 close their loops on this capacitor
-xcx1p x1p avss cap_cmim w=50u l=50u m=1
-xcx1n x1n avss cap_cmim w=50u l=50u m=1
+xcx1p x1p avss cap_cmim w=64u l=64u m=1
+xcx1n x1n avss cap_cmim w=64u l=64u m=1
 
 * integrator 1 takes the pins and dac1, and its S/H-B copy feeds integrator 2
 * copies that nothing reads cancel on the dump
@@ -28,8 +28,8 @@ xint2 avdd_int2 avss dvdd dvss x2p x2n s1 s1b s2 s2b ra rab c1 c1b dump ib2a ib2
 + ca2p ca2n dump dump integrator2
 
 * integrator 2's X nodes: a small mim sets the loop crossover of its cells
-xcx2p x2p avss cap_cmim w=20u l=20u m=1
-xcx2n x2n avss cap_cmim w=20u l=20u m=1
+xcx2p x2p avss cap_cmim w=26u l=26u m=1
+xcx2n x2n avss cap_cmim w=26u l=26u m=1
 
 * summing nodes in phi1, dump otherwise
 xpinp x1p dump iinp c1 c1b avss steer

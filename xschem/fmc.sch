@@ -137,25 +137,25 @@ C {lab_pin.sym} 1540 1330 0 0 {name=l74 lab=avss}
 C {lab_pin.sym} 1580 1360 0 1 {name=l75 lab=nfb}
 C {lab_pin.sym} 1580 1330 0 1 {name=l76 lab=cm}
 T {second stage} 2020 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=M2 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l77 lab=v1}
 C {lab_pin.sym} 2060 0 0 0 {name=l78 lab=a}
 C {lab_pin.sym} 2100 30 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 2100 0 0 1 {name=l80 lab=avss}
 T {ml / 4: the loads' length, so it mirrors them} 2120 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 190 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 190 0 0 {name=M4 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 160 0 1 {name=l81 lab=g4}
 C {lab_pin.sym} 2060 190 0 0 {name=l82 lab=b}
 C {lab_pin.sym} 2100 220 0 1 {name=l83 lab=avss}
 C {lab_pin.sym} 2100 190 0 1 {name=l84 lab=avss}
 T {as m2, on the reference side} 2120 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 410 0 1 {name=l85 lab=g4}
 C {lab_pin.sym} 2060 380 0 0 {name=l86 lab=g4}
 C {lab_pin.sym} 2100 350 0 1 {name=l87 lab=avdd}
 C {lab_pin.sym} 2100 380 0 1 {name=l88 lab=avdd}
 T {mirror diode} 2120 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 570 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 570 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 600 0 1 {name=l89 lab=v1}
 C {lab_pin.sym} 2060 570 0 0 {name=l90 lab=g4}
 C {lab_pin.sym} 2100 540 0 1 {name=l91 lab=avdd}

@@ -149,13 +149,13 @@ C {lab_pin.sym} 2060 190 0 0 {name=l82 lab=b}
 C {lab_pin.sym} 2100 220 0 1 {name=l83 lab=avss}
 C {lab_pin.sym} 2100 190 0 1 {name=l84 lab=avss}
 T {as m2, on the reference side} 2120 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 410 0 1 {name=l85 lab=g4}
 C {lab_pin.sym} 2060 380 0 0 {name=l86 lab=g4}
 C {lab_pin.sym} 2100 350 0 1 {name=l87 lab=avdd}
 C {lab_pin.sym} 2100 380 0 1 {name=l88 lab=avdd}
 T {mirror diode} 2120 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 570 0 0 {name=M3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 570 0 0 {name=M3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 600 0 1 {name=l89 lab=v1}
 C {lab_pin.sym} 2060 570 0 0 {name=l90 lab=g4}
 C {lab_pin.sym} 2100 540 0 1 {name=l91 lab=avdd}
