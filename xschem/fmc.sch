@@ -84,12 +84,12 @@ C {lab_pin.sym} 1020 190 0 0 {name=l38 lab=vx}
 C {lab_pin.sym} 1060 160 0 1 {name=l39 lab=nt}
 C {lab_pin.sym} 1060 190 0 1 {name=l40 lab=nt}
 T {reference side: same as mi, holds x at vx} 1080 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=MT l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=MT l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 1 {name=l41 lab=nt}
 C {lab_pin.sym} 1020 380 0 0 {name=l42 lab=vbt}
 C {lab_pin.sym} 1060 350 0 1 {name=l43 lab=avdd}
 C {lab_pin.sym} 1060 380 0 1 {name=l44 lab=avdd}
-T {tail: 8 ib, wide to stay saturated at ss_cold} 1080 420 0 0 0.2 0.2 {}
+T {tail: 4 ib, wide to stay saturated at ss_cold} 1080 420 0 0 0.2 0.2 {}
 T {first-stage load and rf} 1500 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=ML l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l45 lab=a}
@@ -109,13 +109,13 @@ C {lab_pin.sym} 1540 380 0 0 {name=l54 lab=vrg}
 C {lab_pin.sym} 1580 410 0 1 {name=l55 lab=nfa}
 C {lab_pin.sym} 1580 380 0 1 {name=l56 lab=cm}
 T {rf half: weak-inversion triode, well on cm; 5 times mrg, so gm_pair x rf is about 10} 1600 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 570 0 0 {name=MFNA l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 570 0 0 {name=MFNA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 540 0 1 {name=l57 lab=nfa}
 C {lab_pin.sym} 1540 570 0 0 {name=l58 lab=avdd}
 C {lab_pin.sym} 1580 600 0 1 {name=l59 lab=cm}
 C {lab_pin.sym} 1580 570 0 1 {name=l60 lab=avss}
 T {rf gate: 20 times rf or more} 1600 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 760 0 0 {name=MFPA l=0.13u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 760 0 0 {name=MFPA l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 730 0 1 {name=l61 lab=cm}
 C {lab_pin.sym} 1540 760 0 0 {name=l62 lab=avss}
 C {lab_pin.sym} 1580 790 0 1 {name=l63 lab=nfa}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 1540 950 0 0 {name=l66 lab=vrg}
 C {lab_pin.sym} 1580 980 0 1 {name=l67 lab=nfb}
 C {lab_pin.sym} 1580 950 0 1 {name=l68 lab=cm}
 T {rf half of the reference side} 1600 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1140 0 0 {name=MFNB l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1140 0 0 {name=MFNB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1110 0 1 {name=l69 lab=nfb}
 C {lab_pin.sym} 1540 1140 0 0 {name=l70 lab=avdd}
 C {lab_pin.sym} 1580 1170 0 1 {name=l71 lab=cm}
 C {lab_pin.sym} 1580 1140 0 1 {name=l72 lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1330 0 0 {name=MFPB l=0.13u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1330 0 0 {name=MFPB l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1300 0 1 {name=l73 lab=cm}
 C {lab_pin.sym} 1540 1330 0 0 {name=l74 lab=avss}
 C {lab_pin.sym} 1580 1360 0 1 {name=l75 lab=nfb}
