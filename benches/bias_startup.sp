@@ -1,7 +1,9 @@
 bias_startup: the running modulator after a supply ramp, against a run from its working point
 .include spice/sample_hold.spice
+.include spice/sample_hold2.spice
 .include spice/steer.spice
 .include spice/integrator.spice
+.include spice/integrator2.spice
 .include spice/sidsm.spice
 
 .param fs=28u iref_nominal=14u period=97.65625n

@@ -14,7 +14,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * bias, clocks and the dump
-xbias avdd_bias 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd_bias 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 vsink1b ib1b avdd 0
@@ -23,9 +23,9 @@ vsink2b ib2b avdd 0
 vsinkcmp ibcmp avdd 0
 
 * S/H-A1 sampling, with the x-node mim and wires
-xa avdd 0 xp xn s1 s1b ra rab ib1a vx vcrf dump dump dump dump sample_hold
-xcxp xp 0 cap_cmim w=23u l=23u m=1
-xcxn xn 0 cap_cmim w=23u l=23u m=1
+xa avdd 0 xp xn s1 s1b ra rab ib1a vx vz dump dump dump dump sample_hold
+xcxp xp 0 cap_cmim w=64u l=64u m=1
+xcxn xn 0 cap_cmim w=64u l=64u m=1
 cwxp xp 0 50f
 cwxn xn 0 50f
 
@@ -63,7 +63,7 @@ let id1 = (i(vip) - i(vin)) / 2
 let idd_dac = -i(vdac)[1]
 let idd_bias = -i(vbias)[1]
 let vx_level = v(vx)[1]
-let vcrf_level = v(vcrf)[1]
+let vz_level = v(vz)[1]
 let xp_level = v(xp)[1]
 
 * d = 0
@@ -93,10 +93,10 @@ echo "compliance_pct = $&compliance_pct"
 echo "idd_dac_ua = $&idd_dac_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
 let vx_v = dc1.vx_level
-let vcrf_v = dc1.vcrf_level
+let vz_v = dc1.vz_level
 let xp_v = dc1.xp_level
 echo "vx_v = $&vx_v"
-echo "vcrf_v = $&vcrf_v"
+echo "vz_v = $&vz_v"
 echo "xp_v = $&xp_v"
 .endc
 .end

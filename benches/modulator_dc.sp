@@ -1,7 +1,9 @@
 modulator_dc: the whole modulator at a dc input, 256 bits after reset
 .include spice/sample_hold.spice
+.include spice/sample_hold2.spice
 .include spice/steer.spice
 .include spice/integrator.spice
+.include spice/integrator2.spice
 .include spice/sidsm.spice
 
 .param fs=28u iref_nominal=14u period=97.65625n

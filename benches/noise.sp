@@ -12,7 +12,7 @@ noise: input-referred in-band noise of integrator 1, .noise estimate with kT/C f
 * supplies and bias
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 
@@ -22,12 +22,12 @@ vsink2b ib2b avdd 0
 vsinkcmp ibcmp avdd 0
 
 * integrator 1 on shared X nodes
-xa avdd 0 xp xn s1 s1b ra rab ib1a vx vcrf cap can dump dump sample_hold
-xb avdd 0 xp xn s2 s2b 0 dvdd ib1b vx vcrf cbp cbn bmp bmn sample_hold
+xa avdd 0 xp xn s1 s1b ra rab ib1a vx vz cap can dump dump sample_hold
+xb avdd 0 xp xn s2 s2b 0 dvdd ib1b vx vz cbp cbn bmp bmn sample_hold
 xcmp xp dump bmp c1 c1b 0 steer
 xcmn xn dump bmn c1 c1b 0 steer
-xcxp xp 0 cap_cmim w=23u l=23u m=1
-xcxn xn 0 cap_cmim w=23u l=23u m=1
+xcxp xp 0 cap_cmim w=64u l=64u m=1
+xcxn xn 0 cap_cmim w=64u l=64u m=1
 cwxp xp 0 50f
 cwxn xn 0 50f
 vcap cap dump 0

@@ -58,6 +58,7 @@ PRELUDE = """\
 .include {header}
 .include {netlist}
 .include {root}/spice/sample_hold.spice
+.include {root}/spice/sample_hold2.spice
 .include {root}/spice/steer.spice
 .include {root}/benches/fixture.sp
 """
@@ -76,16 +77,16 @@ vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 
 * bias, clocks and the dump
-xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 {sinks}
 
 * integrator as in the modulator, with meters in the X ports of S/H-A
-xa avdd 0 xpa xna s1 s1b ra rab {bias_a} vx vcrf dump dump dump dump sample_hold
+xa avdd 0 xpa xna s1 s1b ra rab {bias_a} vx vz dump dump dump dump {cell}
 vmp xp xpa 0
 vmn xn xna 0
-xb avdd 0 xp xn s2 s2b 0 dvdd {bias_b} vx vcrf dump dump cmp cmn sample_hold
+xb avdd 0 xp xn s2 s2b 0 dvdd {bias_b} vx vz dump dump cmp cmn {cell}
 xcmp xp dump cmp c1 c1b 0 steer
 xcmn xn dump cmn c1 c1b 0 steer
 {x_caps}
@@ -142,7 +143,7 @@ vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 
 * bias, clocks and the dump
-xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 vsink1b ib1b avdd 0
@@ -150,10 +151,12 @@ vsink2b ib2b avdd 0
 vsinkcmp ibcmp avdd 0
 
 * S/H-A1 and S/H-A2 sampling, with the modulator's X-node loads
-xa1 avdd 0 x1p x1n s1 s1b ra rab ib1a vx vcrf dump dump dump dump sample_hold
-xa2 avdd 0 x2p x2n s1 s1b ra rab ib2a vx vcrf dump dump dump dump sample_hold
-xcx1p x1p 0 cap_cmim w=23u l=23u m=1
-xcx1n x1n 0 cap_cmim w=23u l=23u m=1
+xa1 avdd 0 x1p x1n s1 s1b ra rab ib1a vx vz dump dump dump dump sample_hold
+xa2 avdd 0 x2p x2n s1 s1b ra rab ib2a vx vz dump dump dump dump sample_hold2
+xcx1p x1p 0 cap_cmim w=64u l=64u m=1
+xcx1n x1n 0 cap_cmim w=64u l=64u m=1
+xcx2p x2p 0 cap_cmim w=26u l=26u m=1
+xcx2n x2n 0 cap_cmim w=26u l=26u m=1
 cwx1p x1p 0 50f
 cwx1n x1n 0 50f
 cwx2p x2p 0 50f
@@ -207,15 +210,17 @@ vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 
 * bias, clocks and the dump
-xbias avdd 0 iref vx vcrf vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
+xbias avdd 0 iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdump bias
 xclock dvdd 0 phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstn clockgen
 xdump avdd 0 vx ibdump dump dump
 vsink1a ib1a avdd 0
 vsink1b ib1b avdd 0
 
 * integrator-2 cells on one pair of X nodes
-xsha avdd 0 xp xn s1 s1b ra rab ib2a vx vcrf cpp cpn dump dump sample_hold
-xshb avdd 0 xp xn s2 s2b s1 s1b ib2b vx vcrf dump dump dump dump sample_hold
+xsha avdd 0 xp xn s1 s1b ra rab ib2a vx vz cpp cpn dump dump sample_hold2
+xshb avdd 0 xp xn s2 s2b s1 s1b ib2b vx vz dump dump dump dump sample_hold2
+xcxp xp 0 cap_cmim w=26u l=26u m=1
+xcxn xn 0 cap_cmim w=26u l=26u m=1
 xpinp xp dump iinp c1 c1b 0 steer
 xpinn xn dump iinn c1 c1b 0 steer
 cdacp xp 0 50f
@@ -499,12 +504,14 @@ def characterise(directory, header, netlist, subset="full", sidsm=None):
         steps = [-step if level > 0 else step for level in levels]
         if stage == 1:
             sinks = "vsink2a ib2a avdd 0\nvsink2b ib2b avdd 0\nvsinkcmp ibcmp avdd 0"
-            x_caps = "xcxp xp 0 cap_cmim w=23u l=23u m=1\nxcxn xn 0 cap_cmim w=23u l=23u m=1"
+            x_caps = "xcxp xp 0 cap_cmim w=64u l=64u m=1\nxcxn xn 0 cap_cmim w=64u l=64u m=1"
+            cell = "sample_hold"
         else:
             sinks = "vsink1a ib1a avdd 0\nvsink1b ib1b avdd 0\nvsinkcmp ibcmp avdd 0"
-            x_caps = ""
+            x_caps = "xcxp xp 0 cap_cmim w=26u l=26u m=1\nxcxn xn 0 cap_cmim w=26u l=26u m=1"
+            cell = "sample_hold2"
         deck = runner.deck(TRANSFER_DECK, f"transfer{stage}: clocked S/H-A of integrator {stage} into its S/H-B",
-                           sinks=sinks, x_caps=x_caps, bias_a=f"ib{stage}a", bias_b=f"ib{stage}b",
+                           sinks=sinks, x_caps=x_caps, cell=cell, bias_a=f"ib{stage}a", bias_b=f"ib{stage}b",
                            levels=" ".join(f"{level:.6e}" for level in levels),
                            steps=" ".join(f"{value:.6e}" for value in steps))
         data = parse_transfer(runner.run(f"transfer{stage}", deck), len(levels))

@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 350 0 1 {name=l7 lab=x}
 C {lab_pin.sym} -20 380 0 0 {name=l8 lab=g}
 C {lab_pin.sym} 20 410 0 1 {name=l9 lab=avss}
 C {lab_pin.sym} 20 380 0 1 {name=l10 lab=avss}
-T {memory: 0.3 v overdrive at j; 1 um keeps the x port under 30 us} 40 420 0 0 0.2 0.2 {}
+T {memory: about 0.3 v overdrive at j, 1 um for its output conductance} 40 420 0 0 0.2 0.2 {}
 C {capa.sym} 0 570 0 0 {name=Cw1 m=1 value=10f}
 C {lab_pin.sym} 0 540 0 1 {name=l11 lab=x}
 C {lab_pin.sym} 0 600 0 1 {name=l12 lab=avss}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1580 350 0 1 {name=l53 lab=a}
 C {lab_pin.sym} 1540 380 0 0 {name=l54 lab=vrg}
 C {lab_pin.sym} 1580 410 0 1 {name=l55 lab=nfa}
 C {lab_pin.sym} 1580 380 0 1 {name=l56 lab=cm}
-T {rf half: weak-inversion triode, well on cm; 5 times mrg, so gm_pair x rf is about 10} 1600 420 0 0 0.2 0.2 {}
+T {rf half: weak-inversion triode, well on cm, sized against mrg for gm_pair x rf of 10 to 20} 1600 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 570 0 0 {name=MFNA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 540 0 1 {name=l57 lab=nfa}
 C {lab_pin.sym} 1540 570 0 0 {name=l58 lab=avdd}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 2100 -30 0 1 {name=l77 lab=v1}
 C {lab_pin.sym} 2060 0 0 0 {name=l78 lab=a}
 C {lab_pin.sym} 2100 30 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 2100 0 0 1 {name=l80 lab=avss}
-T {ml / 4: the loads' length, so it mirrors them} 2120 40 0 0 0.2 0.2 {}
+T {gain stage: same length as the loads, so it mirrors them} 2120 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 190 0 0 {name=M4 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 160 0 1 {name=l81 lab=g4}
 C {lab_pin.sym} 2060 190 0 0 {name=l82 lab=b}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 1580 1490 0 1 {name=l200 lab=cm}
 C {lab_pin.sym} 1540 1520 0 0 {name=l201 lab=vrg}
 C {lab_pin.sym} 1580 1550 0 1 {name=l202 lab=vrg}
 C {lab_pin.sym} 1580 1520 0 1 {name=l203 lab=cm}
-T {rf gate diode: weak inversion at ib / 32, so rf follows the pair's gm over temperature} 1600 1560 0 0 0.2 0.2 {}
+T {rf gate diode: weak inversion at ib / 32, so rf follows the pair gm over temperature} 1600 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1710 0 0 {name=MSK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1680 0 1 {name=l204 lab=vrg}
 C {lab_pin.sym} 1540 1710 0 0 {name=l205 lab=vbn}
