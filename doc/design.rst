@@ -4,13 +4,13 @@ Design
 sidsm is a second-order switched-current delta-sigma modulator. Two delaying SI integrators, each
 made of two current-mode sample-and-holds on one pair of X nodes, realise a1 = a2 = 0.5 and
 b1 = b2 = 1 with integrator 2 scaled by 0.25. Full scale is the dac1 current of 28 uA, mirrored
-from the 14 uA that the host feeds into pin iref. The top level carries the first-cut blocks
-described first. A rebuilt memory cell, designed to the second-generation plan, is described
-after them: it runs at the three corners but misses dc_typical under mismatch, so it is not in the
-top level, and its sources are kept in commit 3410272. Figures come from the schematic.
+from the 14 uA that the host feeds into pin iref. The first-cut blocks are described first, then
+the rebuilt memory cell of commit 3410272, and last the memory cell with Rf as the first-stage
+load, which the top level now carries with the rebuilt copy block, bias, dump and clock
+generator. Figures come from the schematic.
 
-Blocks in the top level
------------------------
+First-cut blocks
+----------------
 
 ================ ================================================================================
 block            as built
@@ -257,6 +257,96 @@ too small at node phi1. In the sign-off configuration of the S/H, the three mism
 sh_transfer gave 2.9 to 10.2% on the schematic. The integrator-1 S/H was drawn in Magic Tcl for
 this cell (110 x 170 um, DRC clean, LVS match, the half-size memory capacitor fault caught by LVS),
 and that layout is kept with the cell in the same commit.
+
+Memory cell with Rf as the first-stage load
+-------------------------------------------
+
+The top level carries the cell below in place of the first cut. It keeps the rebuilt
+cell's memory, switches, copy block and levels, and replaces its amplifier. The rebuilt cells of
+commit 3410272 were the starting point.
+
+================ ================================================ ==================== ==================
+device           role                                             ``fmc`` (int 1)      ``fmc2`` (int 2)
+================ ================================================ ==================== ==================
+MJ, RJ           J source, 11 units of ib, degenerated            154 uA               38.5 uA
+MM               memory, drain on X                               12/1 um              3/1 um
+CM               memory capacitor                                 57 x 57 um, 5 pF     28.5 x 28.5 um
+MRZ, MRZF        zero: triode NMOS in parallel, gates on the      2/1 um each          0.5/1 um each
+                 memory gate (MRZ) and on vz (MRZF)
+MI, MR           PMOS pair, wells on the common source            32/0.5 um            8/0.5 um
+MT               tail from vbt, 4 ib, no degeneration             16/0.5 um, 56 uA     16/0.5 um, 14 uA
+ML, MLR          first-stage loads, gates on cm                   4/1 um               1/1 um
+MRFA, MRFB       Rf halves, triode PMOS, wells on cm              2.5/0.5 um           0.625/0.5 um
+MFNA..MFPB       always-on TG in series with each Rf half         4 and 8 um           3 and 6 um
+MRG, MSK         Rf gate diode from cm, and its sink at ib / 32   1/6 um, 0.5/4 um     0.25/6 um, 0.5/4 um
+M2, M4           gain stage, same length as the loads             1.5/1 um             0.25/1 um
+M5, M3           PMOS mirror into v1                              2/0.5 um             0.5/0.5 um
+MSN, MSP         sampling TG (dummies MDN, MDP half size)         4 and 8 um           2 and 4 um
+================ ================================================ ==================== ==================
+
+The pair's outputs a and b are loaded by ML and MLR, whose gates sit at cm, with one half of Rf
+from each output to cm. For the common mode the loads are diodes, and for the difference the load
+is Rf, so the first stage's gain is close to gm_pair x Rf. M2 and M4 mirror the loads into the
+gain stage, and M5 and M3 add the reference side at v1, which drives the memory gate through the
+sampling gate.
+
+Rf's gate comes from MRG, a PMOS diode from cm carried by a fixed fraction of ib. Both Rf halves
+and MRG run in weak inversion at the same gate-source voltage, so Rf's conductance is a fixed
+multiple of the diode current over the thermal voltage, as the pair's gm is of its own current.
+With the tail at 8 ib this held gm_pair x Rf to 13.9 to 17.7 over the corners, against 5.3 to 10.4
+with the gate at avss. With the tail at 4 ib, which the power budget forced, it moves from 9.9 at
+ff_hot to 20.1 at ss_cold again, and the cause was not traced.
+
+The zero resistor is two triode NMOS in parallel. MRZ follows gm1 and MRZF, on vz, stays near
+1/gm1 at J, so the zero follows the square root of gm1 and the crossover moves less over the
+current range than with a fixed zero. Each X node of integrator 1 carries a 64 x 64 um MIM and
+each of integrator 2 a 26 x 26 um MIM, so that the cells without the pins cross near those with
+them.
+
+fmc_loop at the three corners (schematic, bias block fed by iref):
+
+============================ ============== ============== ==============
+figure                       tt             ss_cold        ff_hot
+============================ ============== ============== ==============
+phase_margin_deg (worst)     46.8           41.9           50.8
+crossover, int 1 with pins   31.5 to 40 MHz 38 to 57 MHz   26 to 35 MHz
+crossover, all cases         31.5 to 53 MHz 37 to 57 MHz   26 to 45 MHz
+first-stage pole             199 to 254 MHz 146 to 216 MHz 237 to 306 MHz
+rin_ohm (worst, int 2)       33.7           20.1           59.2
+rin_ohm, integrator 1        3.6 to 8.7     2.4 to 5.6     5.4 to 13.2
+gm1, int 1 J - 90 / J + 90   0.61 / 1.34 mS 0.61 / 1.56 mS 0.57 / 1.17 mS
+gm_pair_rf, int 1 / int 2    13.5 / 9.4     20.1 / 12.0    9.9 / 7.4
+amplifier gain, int 1        187 to 226     262 to 320     133 to 159
+TG over Rf conductance       66 to 102      23             96 to 176
+gds(MM) + gds(MJ) at J + 90  69 uS          73 uS          63 uS
+============================ ============== ============== ==============
+
+Node voltages while sampling, in volts (fmc_loop). The memory gate equals v1, the drain of M2.
+
+========== ========== ======= ======= ======= ======= ======= ======= ======= =======
+cell       corner     current X       a       b       cm      gate    tail    Vsd(MT) Vdsat
+========== ========== ======= ======= ======= ======= ======= ======= ======= =======
+fmc        ss_cold    J - 90  0.434   0.484   0.481   0.481   0.436   0.943   0.197   0.172
+fmc        ss_cold    J       0.434   0.482   0.483   0.481   0.537   0.944   0.196   0.172
+fmc        ss_cold    J + 90  0.434   0.481   0.484   0.481   0.602   0.944   0.196   0.172
+fmc2       ss_cold    J2 - 22 0.434   0.522   0.520   0.520   0.494   0.954   0.186   0.120
+fmc2       ss_cold    J2      0.434   0.521   0.522   0.520   0.576   0.954   0.186   0.120
+fmc2       ss_cold    J2 + 22 0.434   0.519   0.523   0.520   0.636   0.954   0.186   0.120
+fmc        ff_hot     J - 90  0.500   0.412   0.393   0.401   0.352   0.872   0.448   0.235
+fmc        ff_hot     J       0.501   0.409   0.396   0.401   0.473   0.872   0.448   0.235
+fmc        ff_hot     J + 90  0.501   0.407   0.398   0.401   0.558   0.873   0.447   0.235
+fmc2       ff_hot     J2 - 22 0.499   0.451   0.434   0.441   0.391   0.890   0.430   0.173
+fmc2       ff_hot     J2      0.500   0.449   0.437   0.441   0.501   0.890   0.430   0.173
+fmc2       ff_hot     J2 + 22 0.501   0.447   0.439   0.441   0.582   0.890   0.430   0.173
+========== ========== ======= ======= ======= ======= ======= ======= ======= =======
+
+The tail is saturated at ss_cold with 25 mV to spare in integrator 1. At ff_hot and J - 90 uA the
+memory gate, and with it M2's drain, sits at 0.35 V, which lowers the gain there.
+
+The cell misses its loop rows. The margin is 42 to 51 degrees at crossovers of 26 to 57 MHz, and
+the crossover at J - 90 uA with the pins is 26 to 38 MHz where 60 MHz is needed. sh_step prints
+1000 at every corner: at the end of the phase integrator 1 is still 0.1 to 1.7% and integrator 2
+6.6 to 8.5% from its final value. The causes are given with the design failures.
 
 Corner crossings
 ----------------

@@ -294,3 +294,49 @@ ff_hot      8.182                    8.1852
 
 At tt the sampled noise of S/H-A moved from 72.143 to 72.177 nA and that of S/H-B from 70.502
 to 70.462 nA. At ss_cold the figure misses the 6 nA row, as it does at the other corners.
+
+Rf as the load: Rf with its gate at avss does not hold gm_pair x Rf
+-------------------------------------------------------------------
+This and the entries after it were met while building the memory cell with Rf as the first-stage
+load. With each Rf half a triode PMOS whose gate sat at avss, gm_pair x Rf was 10.4 at ss_cold,
+6.9 at tt and 5.3 at ff_hot (fmc_loop, tail at 8 ib), because the pair's gm rises in the cold while
+Rf's conductance falls with the higher threshold. The crossover followed, 2.3 to 1 over the
+corners. Rf's gate now comes from a PMOS diode from cm carried by ib / 32, so that Rf runs in weak
+inversion at the diode's gate-source voltage. With the tail at 8 ib the product then held 13.9 to
+17.7, but with the tail at 4 ib it moved 9.9 to 20.1 again, and the cause was not traced.
+
+Rf as the load: a zero that follows gm1 leaves no margin at both ends
+---------------------------------------------------------------------
+With the zero resistor's gate on the memory gate, the crossover stayed within 27 to 33 MHz over
+J ± 90 uA at tt, but the margin fell at J + 90 uA (zero at 20 to 23 MHz against a crossover near
+28 MHz) and, with a larger ratio, at J - 90 uA (the memory gate's pole, the zero resistor against
+about 150 fF on the gate): 11.6 to 62.5 degrees over the cases at tt. The product of the two
+ratios, crossover over zero and gate pole over crossover, is CM over the gate's capacitance, about
+33, and gm1 spans 2.2 to 1, so no single ratio fits both ends. A second triode NMOS with its gate
+on vz is now in parallel, so that the zero follows the square root of gm1.
+
+Rf as the load: the first stage's pole limits the crossover
+-----------------------------------------------------------
+The first stage's output node sees Rf (about 6 to 8 kohm) instead of a diode, and its pole lies at
+150 to 310 MHz over the corners. With the zero and the mirror, gate and sampling-gate poles the
+loop loses about 40 degrees at 60 MHz, so the margin reaches 60 degrees only below about 40 to 45 MHz, and the cells
+without the pins, which cross 1.2 to 1.4 times higher, fall to 42 to 51 degrees. Shortening the
+PMOS mirror (2/0.5 instead of 4/1 um) gave 5 degrees. A smaller pair (24/0.5 um), a smaller TG
+in Rf and a lower gm_pair x Rf (5 instead of 13) with a wider gain stage did not raise the margin.
+Not mended: fmc_stability is missed (41.9 degrees at ss_cold).
+
+Rf as the load: the held charge settles through the zero and slews
+------------------------------------------------------------------
+sh_step prints 1000 at every corner. Integrator 1 settles as a single pole of about 8 to 10 ns,
+which is 1/(pi fc) at the crossover of 30 to 40 MHz, and is 0.1 to 1.7% away at the end of the
+phase. Integrator 2 slews for about 35 ns and then overshoots by 6%: its gain stage idles at about
+2 uA against a 1.25 pF memory capacitor and a 0.2 V step. The plan's second stage at a fifth of the
+rebuilt cell's current does not count the slew current that the 5 pF memory capacitor needs,
+about 50 uA for 0.1 V in 10 ns. A wider gain stage with a lower gm_pair x Rf kept the margin and
+lowered the amplifier gain to 58 to 134, where Rin of integrator 2 reached 130 ohm. Not mended.
+
+Rf as the load: the pair's tail at 8 ib breaks the power budget
+---------------------------------------------------------------
+With the pair at four times the rebuilt cell's current (tail 8 ib, 112 uA) one integrator-1 S/H
+drew 755 uA at tt (sh_transfer), and the top level would have drawn about 2.6 mW. The tail is now
+4 ib, and the S/H draws 616 uA.
