@@ -56,16 +56,16 @@ netlists into build/xschem/. The levels above them are hand-written SPICE.
 
 | cell | source | function |
 |---|---|---|
-| fmc | xschem/fmc.sch | feedback memory cell: memory NMOS with its cascode and capacitor, the amplifier with its feedback resistor, sampling and output switches |
-| cmff | xschem/cmff.sch | 0.125 copy of the held differential current, with common-mode feed-forward |
-| xbias | xschem/xbias.sch | cross-connected J bias of the two memory cells of one S/H |
+| fmc, fmc2 | xschem/fmc.sch, fmc2.sch | feedback memory cell of integrator 1 and 2: memory NMOS and capacitor, the amplifier with Rf as its first-stage load, sampling and reset switches |
+| cmff, cmff2 | xschem/cmff.sch, cmff2.sch | copy of the held differential current (0.125 of integrator 1, 0.25 of integrator 2), with common-mode feed-forward and feedback |
+| xbias | xschem/xbias.sch | J bias and the pair's tail bias of the two memory cells of one S/H |
 | dac_unit | xschem/dac_unit.sch | 1-bit cascoded current DAC unit, ±7 uA, with its sink stack under vx |
 | dump | xschem/dump.sch | low-impedance node held at vx, which takes the pins, the DACs and unused copies outside phi1 |
 | comparator | xschem/comparator.sch | current comparator with reset, low-impedance inputs and regeneration |
 | bias | xschem/bias.sch | iref mirrors for J, the DAC units, the comparator and the dump, and the levels vx and vcrf |
 | clockgen | xschem/clockgen.sch | switch phases, comparator reset and register clock from phi1, phi2 and rst, on dvdd |
-| sample_hold | spice/sample_hold.spice | two fmc, their xbias, the cmff copy and the bias filter capacitors |
-| integrator | spice/integrator.spice | S/H-A and S/H-B on one pair of X nodes, with the common-mode feedback from S/H-B |
+| sample_hold, sample_hold2 | spice/sample_hold.spice, sample_hold2.spice | two memory cells, their xbias and the copy block |
+| integrator, integrator2 | spice/integrator.spice, integrator2.spice | S/H-A and S/H-B on one pair of X nodes, with the common-mode feedback from S/H-B |
 | steer | spice/steer.spice | NMOS pair that sends a current to a summing node in phi1 and to the dump node otherwise |
 | sidsm | spice/sidsm.spice | top cell: bias, clocks, both integrators, dac1 (four units), dac2 (one unit), dump, comparator, register (sg13g2_dfrbp_1) and DAC drivers |
 | sinc3_decimator | rtl/sinc3_decimator.sv | third-order CIC by 128 in wrap-around arithmetic, synthesised and routed through OpenROAD-flow-scripts (flow/) |
@@ -77,14 +77,14 @@ The cell is drawn in Magic Tcl (layout/sample_hold.tcl, `make layout`; `make lay
 doc/sample_hold_layout.png). signoff/sample_hold_drawn.toml judges the drawing with DRC, LVS
 against the same netlist without its wire-load estimates, the extraction and the half-size
 memory capacitor fault. The S/H rows stay on the schematic in signoff/sample_hold.toml, and the
-top level still simulates the schematics (see `signoff/pending`, sample_hold_drawn:spec). A rebuilt memory cell with its integrator-1 S/H drawn in Magic Tcl is kept in commit
-3410272 and described in doc/design.rst; it misses dc_typical under mismatch, so the top level
-keeps the first-cut cell.
+top level still simulates the schematics (see `signoff/pending`, sample_hold_drawn:spec). The
+drawing is of the first-cut S/H and does not match the present cell. The top level carries the
+memory cell with Rf as the first-stage load, described in doc/design.rst with its figures.
 
 ## Results
 
-The top level carries the first-cut memory cell with the overlapping steering phases. Every
-transistor figure is from the schematic: leaf cells with the kit's junction areas and estimated
+The table below is of the first-cut memory cell with the overlapping steering phases, which the
+top level carried until the present cell replaced it. Every transistor figure is from the schematic: leaf cells with the kit's junction areas and estimated
 wire loads. Model figures come from the real-number model with its block figures simulated on
 the same schematic at the same corner. The figures come from the sign-off run of `.ci/run` on a
 clean clone of commit bf53665. Rows with no value there (model_sndr and model_gain, whose
@@ -143,7 +143,8 @@ The noise figure is an estimate from .noise with kT/C folding: the sampled varia
 and S/H-B1 in their sampling states, times 2 BW/fs, plus the continuous in-band noise that dac1,
 its bias and the pin sources put into the summing node.
 
-The rebuilt memory cell of commit 3410272 and its figures are described in doc/design.rst.
+The rebuilt memory cell of commit 3410272 and the present cell are described in doc/design.rst
+with their figures.
 
 ## Set-up and use
 
@@ -210,7 +211,7 @@ row.
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells: fmc, cmff, xbias, dac_unit, dump, comparator, bias, clockgen |
+| xschem/ | leaf cells: fmc, fmc2, cmff, cmff2, xbias, dac_unit, dump, comparator, bias, clockgen |
 | spice/ | sample_hold, integrator, the steering switches and the top level sidsm |
 | benches/ | one ngspice deck a bench |
 | rtl/ | the sinc3 decimator |
@@ -242,7 +243,8 @@ checks under a minute. The aim is 8 CPU-minutes a whole-circuit run and 150 for 
 
 ## Status
 
-The modulator is built with its first-cut memory cell, together with the sinc3 decimator, the
-real-number model with its characterisation, and the datasheet. The rebuilt memory cell is not
-in the top level, and the drawn S/H passes DRC and LVS but its extracted rows are not run. Every
+The modulator is built with the memory cell that has Rf as its first-stage load, together with
+the sinc3 decimator, the real-number model with its characterisation, and the datasheet. That
+cell misses fmc_stability and sh_settling, and its whole-circuit rows have been run at tt only.
+The drawn S/H is of the first-cut cell. Every
 row that is not met stands in `signoff/pending` with its reason.
