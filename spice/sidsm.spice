@@ -15,8 +15,8 @@ xbias avdd_bias avss iref vx vz vbn vbcn vbp vbcp ib1a ib1b ib2a ib2b ibcmp ibdu
 xclock dvdd dvss phi1 phi2 rst s1 s1b s2 s2b ra rab c1 c1b k kb ck rstb clockgen
 xdump avdd_dump avss vx ibdump dump dump
 
-* integrator 1's X nodes carry 2 pF of their own: the pins reach X through switches of a few
-* kilohm at ss_cold, so both cells of integrator 1 close their loops on this capacitor
+* integrator 1's X nodes carry 6 pF of their own: the pins reach X through switches of a few
+* kilohm at ss_cold, and the cells that sample without the pins must cross near those with them
 xcx1p x1p avss cap_cmim w=64u l=64u m=1
 xcx1n x1n avss cap_cmim w=64u l=64u m=1
 
