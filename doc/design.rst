@@ -348,6 +348,28 @@ the crossover at J - 90 uA with the pins is 26 to 38 MHz where 60 MHz is needed.
 1000 at every corner: at the end of the phase integrator 1 is still 0.1 to 1.7% and integrator 2
 6.6 to 8.5% from its final value. The causes are given with the design failures.
 
+Other figures with this cell, from `signoff sim` on the schematic:
+
+=============================== =================== ========== ========== ==========
+row                             figure              tt         ss_cold    ff_hot
+=============================== =================== ========== ========== ==========
+sh_transmission (0.5% max)      error_pct           0.180      0.147      0.213
+same, over integrator 1's range error_pct_int1      0.275      0.296      0.225
+sh_transmission, 3 samples      error_pct           1.51, 0.41, 0.57
+dac_full_scale, dac_compliance  fs_error_pct,       0.248,
+                                compliance_pct      0.094
+quantizer_resolve (20 ns max)   resolve_ns          1.20
+noise (6 nA max)                inband_na           6.75
+dc_corners, +0.25 FS            mean_error          0.00061
+analog_power (2.5 mW max)       analog_power_mw     2.24
+agreement, +0.25 FS             agreement           0.00073
+pin_swing (20 mV max, own)      pin_swing_mv        18.9
+=============================== =================== ========== ========== ==========
+
+At tt and +0.25 of full scale the avdd current splits into 1228 uA for integrator 1, 403 uA for
+integrator 2, 68 uA for the dacs, 52 uA for the dump, 40 uA for the comparator and 74 uA for the
+bias. One integrator-1 S/H draws 616 uA (sh_transfer).
+
 Corner crossings
 ----------------
 
