@@ -364,11 +364,15 @@ dc_corners, +0.25 FS            mean_error          0.00061
 analog_power (2.5 mW max)       analog_power_mw     2.24
 agreement, +0.25 FS             agreement           0.00073
 pin_swing (20 mV max, own)      pin_swing_mv        18.9
+dc_typical, -0.25 FS, 3 samples mean_error          0.0065, 0.0036, 0.0098
+bias_startup (5 us max)         settle_us           1.55
 =============================== =================== ========== ========== ==========
 
 At tt and +0.25 of full scale the avdd current splits into 1228 uA for integrator 1, 403 uA for
 integrator 2, 68 uA for the dacs, 52 uA for the dump, 40 uA for the comparator and 74 uA for the
-bias. One integrator-1 S/H draws 616 uA (sh_transfer).
+bias. One integrator-1 S/H draws 616 uA (sh_transfer). The nominal run at -0.25 of full scale
+gives the same mean error as at +0.25 (0.00061). dc_typical was run at -0.25 only, and
+bias_startup's figure is the worse of the 10 ns (1.55 us) and 10 us (0.0073 us) ramps.
 
 Corner crossings
 ----------------
