@@ -23,7 +23,7 @@ C {sg13g2_pr/rppd.sym} 100 -580 0 0 {name=RJ w=5.5u l=20u model=rppd body=avss s
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -310 0 0 {name=MM l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 240 -370 0 0 {name=Cw1 m=1 value=10f}
 C {sg13g2_pr/cap_cmim.sym} 700 -580 0 0 {name=CM model=cap_cmim w=28.5u l=28.5u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -470 0 0 {name=MRZ l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -470 0 0 {name=MRZ l=1u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -470 0 0 {name=MZ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -290 0 0 {name=MHP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -170 0 0 {name=MHN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -33,12 +33,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MR l=0.5u w=8u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -820 0 0 {name=MT l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -10 0 0 {name=ML l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -10 0 0 {name=MLR l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -470 0 0 {name=MRFA l=0.5u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -290 0 0 {name=MFNA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -290 0 0 {name=MFPA l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -470 0 0 {name=MRFB l=0.5u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -290 0 0 {name=MFNB l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -290 0 0 {name=MFPB l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -470 0 0 {name=MRFA l=0.5u w=1.44u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -290 0 0 {name=MFNA l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -290 0 0 {name=MFPA l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -470 0 0 {name=MRFB l=0.5u w=1.44u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -290 0 0 {name=MFNB l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -290 0 0 {name=MFPB l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -10 0 0 {name=M2 l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -10 0 0 {name=M4 l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -700 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -50,9 +50,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4780 -150 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 4980 -150 0 0 {name=MDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5180 -150 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5380 -150 0 0 {name=MRP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -290 0 0 {name=MRG l=6u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -130 0 0 {name=MSK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -470 0 0 {name=MRZF l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -290 0 0 {name=MRG l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -130 0 0 {name=MSK l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -470 0 0 {name=MRZF l=1u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {memory} 40 -700 0 0 0.4 0.4 {}
 C {lab_pin.sym} 100 -610 0 1 {name=l1 lab=avdd}
 T {j degeneration: 0.15 v, lowers j noise} 140 -600 0 0 0.15 0.15 {}
@@ -129,7 +129,7 @@ N 1820 -500 1960 -500 {lab=a}
 C {lab_pin.sym} 1820 -580 0 0 {name=l33 lab=a}
 C {lab_pin.sym} 1920 -470 0 0 {name=l34 lab=vrg}
 C {lab_pin.sym} 1960 -470 0 1 {name=l35 lab=cm}
-T {rf half: weak-inversion triode, well on cm, sized against mrg for gm_pair x rf of 10 to 20} 1860 -420 0 0 0.15 0.15 {}
+T {rf half: weak-inversion triode, well on cm, sized against mrg for gm_pair x rf of 7 to 13} 1860 -420 0 0 0.15 0.15 {}
 N 1960 -440 1960 -380 {lab=nfa}
 N 1960 -380 1960 -320 {lab=nfa}
 N 1960 -380 2100 -380 {lab=nfa}
@@ -178,7 +178,7 @@ N 2360 60 2630 60 {lab=cm}
 C {lab_pin.sym} 2030 60 0 1 {name=l51 lab=cm}
 C {lab_pin.sym} 2920 -320 0 1 {name=l52 lab=cm}
 C {lab_pin.sym} 2920 -290 0 1 {name=l53 lab=cm}
-T {rf gate diode: weak inversion at ib / 32, so rf follows the pair gm over temperature} 2960 -280 0 0 0.15 0.15 {}
+T {rf gate diode: same length as rf and weakly inverted at ib / 4, so rf follows the pair gm} 2960 -280 0 0 0.15 0.15 {}
 N 2880 -290 2860 -290 {lab=vrg}
 N 2860 -290 2860 -230 {lab=vrg}
 N 2860 -230 2920 -230 {lab=vrg}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 2860 -230 0 0 {name=l54 lab=vrg}
 C {lab_pin.sym} 2880 -130 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} 2920 -130 0 1 {name=l56 lab=avss}
 C {lab_pin.sym} 2920 -100 0 1 {name=l57 lab=avss}
-T {sink for mrg} 2960 -120 0 0 0.15 0.15 {}
+T {sink for mrg, ib / 4} 2960 -120 0 0 0.15 0.15 {}
 T {gain stage} 3500 -900 0 0 0.4 0.4 {}
 C {lab_pin.sym} 3520 -730 0 1 {name=l58 lab=avdd}
 C {lab_pin.sym} 3520 -700 0 1 {name=l59 lab=avdd}
@@ -263,3 +263,14 @@ C {lab_pin.sym} 1960 -380 0 0 {name=l87 lab=nfa}
 C {lab_pin.sym} 2560 -380 0 0 {name=l88 lab=nfb}
 C {lab_pin.sym} 3460 -700 0 0 {name=l89 lab=g4}
 C {lab_pin.sym} 3920 -350 0 1 {name=l90 lab=v1}
+T {x lead} 0 200 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=CXR model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {part of x behind a resistor, a quarter of the integrator-1 cell} 140 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 420 0 0 {name=MXR l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series resistor, always on: puts a zero near twice the crossover} 140 460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 270 0 0 {name=l91 lab=x}
+N 100 330 100 390 {lab=nxr}
+C {lab_pin.sym} 100 360 0 1 {name=l92 lab=nxr}
+C {lab_pin.sym} 60 420 0 0 {name=l93 lab=avdd}
+C {lab_pin.sym} 100 420 0 1 {name=l94 lab=avss}
+C {lab_pin.sym} 100 450 0 1 {name=l95 lab=avss}
