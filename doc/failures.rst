@@ -340,3 +340,44 @@ Rf as the load: the pair's tail at 8 ib breaks the power budget
 With the pair at four times the rebuilt cell's current (tail 8 ib, 112 uA) one integrator-1 S/H
 drew 755 uA at tt (sh_transfer), and the top level would have drawn about 2.6 mW. The tail is now
 4 ib, and the S/H draws 616 uA.
+
+Rf as the load, second attempt: margin met, settling and Rin lost
+-----------------------------------------------------------------
+In the first attempt the cells without the pins had 42 to 51 degrees of margin. The loop's phase
+at the crossover of the worst case (integrator 1, J, ss_cold, 56 MHz) split into about 26 degrees
+in the first stage, 14 in the gate pole, 14 in the zero's residue and the v1 node, and 87 in X.
+The cells with the pins kept more margin at the same crossover because the pin's 2 pF behind its
+steering switch gave X about 20 degrees of lead. The gate zero alone cannot give more, since the
+gate pole falls with the zero, and CM over the gate's capacitance is about 18 in effect.
+
+Three changes together gave 61.2 to 65.0 degrees over all nine cases at the three corners
+(fmc_loop, `signoff sim signoff/sidsm.toml fmc_loop --corner tt,ss_cold,ff_hot`):
+
+- Each cell puts 1 pF (32 x 32 um MIM) of X behind a triode NMOS of 1/0.5 um with its gate at
+  avdd, a quarter of that in integrator 2. Alone, an ideal 2 pF behind 1 kohm on each X raised
+  the worst case at ss_cold by 9 degrees in a scratch deck; 1 pF a cell behind 1/0.5 um gave 3
+  degrees more than behind 2/0.5 um.
+- Rf's gate diode MRG now has Rf's length (4/0.5 um at ib / 4 instead of 1/6 um at ib / 32), so
+  that it is weakly inverted and Rf tracks the pair. gm_pair x Rf went from 9.9 to 20.1 over the
+  corners to 7.5 to 12.5. Shortening Rf to 0.25 um instead lowered it at tt and ff_hot only
+  (9.9 and 6.4) and left it at 18.3 at ss_cold.
+- Rf is wider (5.75/0.5 um) with a TG of 8 and 16 um, and the zero resistors are 1.33/1 um. The
+  first-stage pole is at 197 to 334 MHz, 4.4 times the highest crossover at ss_cold.
+
+The cost is settling and Rin. The crossover at J - 90 uA with the pins fell to 21 to 29 MHz, and
+sh_step at tt, ss_cold and ff_hot now leaves integrator 1 7.0 to 10.0% and integrator 2 3.7 to
+11.1% from its final value at the end of the phase (0.1 to 1.7% and 6.6 to 8.5% before). The held
+value settles with a time constant of about 17 ns at tt, the closed-loop pole near the gate zero.
+With the zero resistors back at 2/1 um the crossover fell to 18 to 30 MHz at ss_cold and the margin
+to 59.6 degrees, so that does not help. The lower first-stage gain raised Rin: integrator 2 at
+J2 - 22 uA reaches 48.6, 30.9 and 79.7 ohm at tt, ss_cold and ff_hot. Longer PMOS mirrors in
+integrator 2 (1/1 um) with a narrower Rf brought ff_hot to 61.6 ohm and cost 6 degrees at ss_cold.
+Not mended: sh_settling and fmc_rin need a higher crossover and more second-stage gain, which this
+topology has not given together with the margin.
+
+Under mismatch, sh_transfer at tt gives 0.60, 1.17 and 1.12% over the three samples (0.136%
+nominal). The new devices shift every later draw, so these samples are not the draws of the first
+attempt. The X port's conductance is unchanged (69 uS at J + 90 uA at tt), and the error was not
+split by device group. A memory device of 24/2 um (6/2 um in integrator 2) at the same W/L brought
+that conductance to 54 uS at tt in a scratch deck, still over the 30 uS budget, and its gate's
+capacitance took the margin to 51.5 degrees and Rin to 82 ohm, so it was not kept. Not mended.

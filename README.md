@@ -245,6 +245,7 @@ checks under a minute. The aim is 8 CPU-minutes a whole-circuit run and 150 for 
 
 The modulator is built with the memory cell that has Rf as its first-stage load, together with
 the sinc3 decimator, the real-number model with its characterisation, and the datasheet. That
-cell misses fmc_stability and sh_settling, and its whole-circuit rows have been run at tt only.
+cell meets fmc_stability, misses fmc_rin, sh_settling and sh_transmission under mismatch, and its
+whole-circuit rows have been run at tt only, with its first sizes.
 The drawn S/H is of the first-cut cell. Every
 row that is not met stands in `signoff/pending` with its reason.
