@@ -372,8 +372,12 @@ With the zero resistors back at 2/1 um the crossover fell to 18 to 30 MHz at ss_
 to 59.6 degrees, so that does not help. The lower first-stage gain raised Rin: integrator 2 at
 J2 - 22 uA reaches 48.6, 30.9 and 79.7 ohm at tt, ss_cold and ff_hot. Longer PMOS mirrors in
 integrator 2 (1/1 um) with a narrower Rf brought ff_hot to 61.6 ohm and cost 6 degrees at ss_cold.
-Not mended: sh_settling and fmc_rin need a higher crossover and more second-stage gain, which this
-topology has not given together with the margin.
+In integrator 2 the second stage sets Rin: at ff_hot and J2 - 22 uA, M2 sits at 0.39 V against a
+saturation voltage of 0.30 V (gds 0.93 uS, against 0.16 uS in M3). Loads and gain stage twice as
+wide in integrator 2 brought Rin there to 49 ohm, but the first-stage pole fell to 148 MHz at
+ss_cold and the margin to 52.4 degrees, also with the zero resistors back at 0.5/1 um. Not mended:
+sh_settling and fmc_rin need a higher crossover and more second-stage gain, which this topology
+has not given together with the margin.
 
 Under mismatch, sh_transfer at tt gives 0.60, 1.17 and 1.12% over the three samples (0.136%
 nominal). The new devices shift every later draw, so these samples are not the draws of the first
@@ -381,3 +385,10 @@ attempt. The X port's conductance is unchanged (69 uS at J + 90 uA at tt), and t
 split by device group. A memory device of 24/2 um (6/2 um in integrator 2) at the same W/L brought
 that conductance to 54 uS at tt in a scratch deck, still over the 30 uS budget, and its gate's
 capacitance took the margin to 51.5 degrees and Rin to 82 ohm, so it was not kept. Not mended.
+
+With the second sizes the noise bench stops at tt: the operating point in phi1, with S/H-B held
+through 1 Gohm, fails through gmin and source stepping, and noise and noise_stretch get no figure
+(`signoff sim signoff/sidsm.toml noise --corner tt`). A scratch copy of that deck with the first
+sizes of fmc and the new fmc2 converged (71.8 nA sampled by S/H-A), and with the new fmc without
+CXR and MXR it failed again, so the change to Rf, MRG and the zero resistors moves the deck off
+its convergent path, as at ss_cold before. Not mended.
