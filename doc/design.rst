@@ -5,9 +5,10 @@ sidsm is a second-order switched-current delta-sigma modulator. Two delaying SI 
 made of two current-mode sample-and-holds on one pair of X nodes, realise a1 = a2 = 0.5 and
 b1 = b2 = 1 with integrator 2 scaled by 0.25. Full scale is the dac1 current of 28 uA, mirrored
 from the 14 uA that the host feeds into pin iref. The top level carries the first-cut blocks
-described first. A rebuilt memory cell, designed to the second-generation plan, is described
-after them: it runs at the three corners but misses dc_typical under mismatch, so it is not in the
-top level, and its sources are kept in commit 3410272. Figures come from the schematic.
+described first. Two later memory cells are described after them, and neither is in the top
+level: the rebuilt cell of commit 3410272, which misses dc_typical under mismatch, and the cell
+with Rf as the first-stage load of commit 6d2a8a2, which misses sh_transmission under mismatch,
+sh_settling and fmc_rin. Figures come from the schematic.
 
 Blocks in the top level
 -----------------------
@@ -321,6 +322,142 @@ too small at node phi1. In the sign-off configuration of the S/H, the three mism
 sh_transfer gave 2.9 to 10.2% on the schematic. The integrator-1 S/H was drawn in Magic Tcl for
 this cell (110 x 170 um, DRC clean, LVS match, the half-size memory capacitor fault caught by LVS),
 and that layout is kept with the cell in the same commit.
+
+Memory cell with Rf as the first-stage load
+-------------------------------------------
+
+The cell below follows the revised plan, with Rf as the load of the amplifier's first stage. It
+keeps the rebuilt cell's memory, switches, copy block and levels, and replaces its amplifier. It
+is not in the top level: it meets fmc_stability at the three corners, but misses sh_transmission
+under mismatch, sh_settling and fmc_rin, while the first cut meets sh_transmission. Its sources
+are kept in commit 6d2a8a2 (second sizing, described here) and f4bd5c5 (first sizing), both on
+main's history through commit a836627, with the rebuilt copy block, bias, dump and clock
+generator that they were run with and the benches moved to them. The figures below come from
+`signoff sim` on the schematic at those commits.
+
+================ ================================================ ==================== ==================
+device           role                                             ``fmc`` (int 1)      ``fmc2`` (int 2)
+================ ================================================ ==================== ==================
+MJ, RJ           J source, 11 units of ib, degenerated            154 uA               38.5 uA
+MM               memory, drain on X                               12/1 um              3/1 um
+CM               memory capacitor                                 57 x 57 um, 5 pF     28.5 x 28.5 um
+MRZ, MRZF        zero: triode NMOS in parallel, gates on the      1.33/1 um each       0.33/1 um each
+                 memory gate (MRZ) and on vz (MRZF)
+MI, MR           PMOS pair, wells on the common source            32/0.5 um            8/0.5 um
+MT               tail from vbt, 4 ib, no degeneration             16/0.5 um, 56 uA     16/0.5 um, 14 uA
+ML, MLR          first-stage loads, gates on cm                   4/1 um               1/1 um
+MRFA, MRFB       Rf halves, triode PMOS, wells on cm              5.75/0.5 um          1.44/0.5 um
+MFNA..MFPB       always-on TG in series with each Rf half         8 and 16 um          6 and 12 um
+MRG, MSK         Rf gate diode from cm, and its sink at ib / 4    4/0.5 um, 1/1 um     1/0.5 um, 1/1 um
+M2, M4           gain stage, same length as the loads             1.5/1 um             0.25/1 um
+M5, M3           PMOS mirror into v1                              2/0.5 um             0.5/0.5 um
+MSN, MSP         sampling TG (dummies MDN, MDP half size)         4 and 8 um           2 and 4 um
+CXR, MXR         part of X behind a series resistor: MIM, and a   32 x 32 um, 1/0.5 um 16 x 16 um,
+                 triode NMOS with its gate at avdd                                     0.25/0.5 um
+================ ================================================ ==================== ==================
+
+The pair's outputs a and b are loaded by ML and MLR, whose gates sit at cm, with one half of Rf
+from each output to cm. For the common mode the loads are diodes, and for the difference the load
+is Rf, so the first stage's gain is close to gm_pair x Rf. M2 and M4 mirror the loads into the
+gain stage, and M5 and M3 add the reference side at v1, which drives the memory gate through the
+sampling gate.
+
+Rf's gate comes from MRG, a PMOS diode from cm carried by ib / 4. MRG has Rf's length and runs in
+weak inversion (about 0.4 uA a square), and both Rf halves sit at its gate-source voltage, so Rf's
+conductance is a fixed multiple of the diode current over the thermal voltage, as the pair's gm is
+of its own current. gm_pair x Rf then runs from 7.5 at ff_hot to 12.5 at ss_cold in integrator 1.
+The earlier diode (1/6 um at ib / 32) was moderately inverted and gave 9.9 to 20.1.
+
+The zero resistor is two triode NMOS in parallel. MRZ follows gm1 and MRZF, on vz, stays near
+1/gm1 at J, so the zero follows the square root of gm1 and the crossover moves less over the
+current range than with a fixed zero. Each X node of integrator 1 carries a 64 x 64 um MIM and
+each of integrator 2 a 26 x 26 um MIM, so that the cells without the pins cross near those with
+them.
+
+The zero on the memory gate can give no more lead than the ratio of CM to the gate's own
+capacitance allows, about 18 in effect, because the gate pole moves down as the zero does. Each
+cell therefore puts a further part of its X node behind a resistor: CXR, about 1 pF, in series
+with MXR, a triode NMOS whose gate is at avdd. With the two cells on one X node that is 2 pF behind
+about 2 kohm (0.5 pF behind 8 kohm in integrator 2), which adds a zero on X near twice the
+crossover. The pins, 2 pF behind their steering switch, gave the same lead, which is why the cells
+with the pins had kept more margin than those without.
+
+fmc_loop at the three corners (schematic, bias block fed by iref):
+
+============================ ============== ============== ==============
+figure                       tt             ss_cold        ff_hot
+============================ ============== ============== ==============
+phase_margin_deg (worst)     64.1           61.2           65.0
+crossover, int 1 with pins   24 to 32 MHz   29 to 43 MHz   21 to 29 MHz
+crossover, all cases         24 to 42 MHz   27 to 45 MHz   21 to 36 MHz
+first-stage pole             246 to 302 MHz 197 to 273 MHz 277 to 334 MHz
+lowest pole / highest fc     5.9            4.4            7.7
+rin_ohm (worst, int 2)       48.6           30.9           79.7
+rin_ohm, integrator 1        5.6 to 13.1    3.5 to 9.3     7.9 to 20.1
+gm1, int 1 J - 90 / J + 90   0.61 / 1.34 mS 0.61 / 1.56 mS 0.57 / 1.17 mS
+gm_pair_rf, int 1 / int 2    9.3 / 7.5      12.5 / 8.8     7.5 / 6.6
+amplifier gain, int 1        124 to 132     171 to 183     87 to 108
+TG over Rf conductance       102 to 184     37 to 44       156 to 337
+gds(MM) + gds(MJ) at J + 90  69 uS          73 uS          63 uS
+============================ ============== ============== ==============
+
+Node voltages while sampling, in volts (fmc_loop). The memory gate equals v1, the drain of M2.
+
+========== ========== ======= ======= ======= ======= ======= ======= ======= =======
+cell       corner     current X       a       b       cm      gate    tail    Vsd(MT) Vdsat
+========== ========== ======= ======= ======= ======= ======= ======= ======= =======
+fmc        ss_cold    J - 90  0.433   0.492   0.489   0.480   0.436   0.943   0.197   0.172
+fmc        ss_cold    J       0.434   0.490   0.491   0.480   0.537   0.944   0.196   0.172
+fmc        ss_cold    J + 90  0.434   0.489   0.493   0.479   0.602   0.944   0.196   0.172
+fmc2       ss_cold    J2 - 22 0.434   0.531   0.529   0.517   0.494   0.954   0.186   0.120
+fmc2       ss_cold    J2      0.434   0.529   0.531   0.517   0.576   0.954   0.186   0.120
+fmc2       ss_cold    J2 + 22 0.434   0.528   0.532   0.517   0.636   0.954   0.186   0.120
+fmc        ff_hot     J - 90  0.499   0.422   0.403   0.397   0.352   0.872   0.448   0.235
+fmc        ff_hot     J       0.500   0.420   0.407   0.397   0.473   0.872   0.448   0.235
+fmc        ff_hot     J + 90  0.501   0.418   0.409   0.397   0.559   0.873   0.447   0.235
+fmc2       ff_hot     J2 - 22 0.498   0.462   0.444   0.435   0.391   0.889   0.431   0.173
+fmc2       ff_hot     J2      0.500   0.460   0.447   0.435   0.501   0.890   0.430   0.173
+fmc2       ff_hot     J2 + 22 0.501   0.458   0.449   0.435   0.582   0.890   0.430   0.173
+========== ========== ======= ======= ======= ======= ======= ======= ======= =======
+
+The tail is saturated at ss_cold with 25 mV to spare in integrator 1. At ff_hot and J - 90 uA the
+memory gate, and with it M2's drain, sits at 0.35 V, which lowers the gain there.
+
+The second sizing meets fmc_stability at the three corners and misses fmc_rin and sh_settling. The
+crossover at J - 90 uA with the pins is 21 to 29 MHz where about 60 MHz is needed, and sh_step
+prints 1000 at every corner: at the end of the phase integrator 1 is still 7.0 to 10.0% and
+integrator 2 3.7 to 11.1% from its final value, because the held value settles with the
+closed-loop pole near the gate zero (about 17 ns at tt). The causes are given with the design
+failures.
+
+Other figures, from `signoff sim` on the schematic. The rows below sh_transmission were run with
+the first sizes of this cell (commit f4bd5c5: Rf 2.5/0.5 um, MRG 1/6 um at ib / 32, zero
+resistors 2/1 um, no CXR) and have not been run again:
+
+=============================== =================== ========== ========== ==========
+row                             figure              tt         ss_cold    ff_hot
+=============================== =================== ========== ========== ==========
+sh_transmission (0.5% max)      error_pct           0.136      0.086      0.080
+same, over integrator 1's range error_pct_int1      0.255      0.125      0.237
+sh_transmission, 3 samples      error_pct           0.60, 1.17, 1.12
+dac_full_scale, dac_compliance  fs_error_pct,       0.248,
+                                compliance_pct      0.094
+quantizer_resolve (20 ns max)   resolve_ns          1.20
+noise (6 nA max)                inband_na           6.75
+dc_corners, +0.25 FS            mean_error          0.00061
+analog_power (2.5 mW max)       analog_power_mw     2.24
+agreement, +0.25 FS             agreement           0.00073
+pin_swing (20 mV max, own)      pin_swing_mv        18.9
+dc_typical, -0.25 FS, 3 samples mean_error          0.0065, 0.0036, 0.0098
+bias_startup (5 us max)         settle_us           1.55
+=============================== =================== ========== ========== ==========
+
+At tt and +0.25 of full scale the avdd current splits into 1228 uA for integrator 1, 403 uA for
+integrator 2, 68 uA for the dacs, 52 uA for the dump, 40 uA for the comparator and 74 uA for the
+bias, with the first sizes. One integrator-1 S/H draws 619 uA at tt in sh_transfer (616 uA with
+the first sizes). The nominal run at -0.25 of full scale gives the same mean error as at +0.25
+(0.00061). dc_typical was run at -0.25 only, and bias_startup's figure is the worse of the 10 ns
+(1.55 us) and 10 us (0.0073 us) ramps.
 
 Corner crossings
 ----------------

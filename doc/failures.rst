@@ -296,6 +296,23 @@ ff_hot      8.182                    8.1852
 At tt the sampled noise of S/H-A moved from 72.143 to 72.177 nA and that of S/H-B from 70.502
 to 70.462 nA. At ss_cold the figure misses the 6 nA row, as it does at the other corners.
 
+Dump loop with almost no margin
+-------------------------------
+dump_loop, the first bench that opened the dump's loop with the pins, both dacs, the copies and the
+comparator on its node, gave 20.8 degrees at tt, 43.0 at ss_cold and 1.05 at ff_hot, and the dump
+drew 48.8, 39.4 and 118.7 uA. The pole at g (0.15 pF) sat above the dump node's own pole (about
+5 pF with the pins on it), and at ff_hot M7 and M9 conducted 93 and 78 uA at rest. C2 is now
+60 x 60 um (about 5.4 pF), M7 4/1 um, M8 0.5/4 um and M16 1 um wide, which gives 67.2, 65.1 and
+92.6 degrees and 36.8, 35.5 and 38.4 uA (`signoff sim signoff/sidsm.toml dump_loop --corner
+CORNER`, commit 15c202c; doc/design.rst, Dump node loop).
+
+Per-device noise from ngspice's noise2 plot
+-------------------------------------------
+The integrated contributions of the kit's OSDI devices in the noise2 plot (onoise_total_DEVICE)
+came out in volts against a total of 7e-5 V, so they cannot be summed. The noise bench now writes
+each device's output spectrum and scripts/measure.py integrates it between points with a power
+law, which reproduces ngspice's own integrated total to 0.01%.
+
 Looser tolerances with a rerun after a stop
 -------------------------------------------
 Because no setting was found that keeps the long runs from stopping, modulator_dc now runs its
@@ -380,3 +397,101 @@ run, and settle_us did not change, so the reference now runs 1 us. The 6 us afte
 because ss_cold with the 10 us ramp needs 5.87 us and a shorter window would print 1000 there.
 The looser tolerances of modulator_dc ran the tt case in 127 CPU seconds, but moved settle_us to
 1.9894 us, so the bench keeps the sign-off options.
+
+Rf as the load: Rf with its gate at avss does not hold gm_pair x Rf
+-------------------------------------------------------------------
+This and the entries after it were met while building the memory cell with Rf as the first-stage
+load. With each Rf half a triode PMOS whose gate sat at avss, gm_pair x Rf was 10.4 at ss_cold,
+6.9 at tt and 5.3 at ff_hot (fmc_loop, tail at 8 ib), because the pair's gm rises in the cold while
+Rf's conductance falls with the higher threshold. The crossover followed, 2.3 to 1 over the
+corners. Rf's gate now comes from a PMOS diode from cm carried by ib / 32, so that Rf runs in weak
+inversion at the diode's gate-source voltage. With the tail at 8 ib the product then held 13.9 to
+17.7, but with the tail at 4 ib it moved 9.9 to 20.1 again, and the cause was not traced.
+
+Rf as the load: a zero that follows gm1 leaves no margin at both ends
+---------------------------------------------------------------------
+With the zero resistor's gate on the memory gate, the crossover stayed within 27 to 33 MHz over
+J ± 90 uA at tt, but the margin fell at J + 90 uA (zero at 20 to 23 MHz against a crossover near
+28 MHz) and, with a larger ratio, at J - 90 uA (the memory gate's pole, the zero resistor against
+about 150 fF on the gate): 11.6 to 62.5 degrees over the cases at tt. The product of the two
+ratios, crossover over zero and gate pole over crossover, is CM over the gate's capacitance, about
+33, and gm1 spans 2.2 to 1, so no single ratio fits both ends. A second triode NMOS with its gate
+on vz is now in parallel, so that the zero follows the square root of gm1.
+
+Rf as the load: the first stage's pole limits the crossover
+-----------------------------------------------------------
+The first stage's output node sees Rf (about 6 to 8 kohm) instead of a diode, and its pole lies at
+150 to 310 MHz over the corners. With the zero and the mirror, gate and sampling-gate poles the
+loop loses about 40 degrees at 60 MHz, so the margin reaches 60 degrees only below about 40 to 45 MHz, and the cells
+without the pins, which cross 1.2 to 1.4 times higher, fall to 42 to 51 degrees. Shortening the
+PMOS mirror (2/0.5 instead of 4/1 um) gave 5 degrees. A smaller pair (24/0.5 um), a smaller TG
+in Rf and a lower gm_pair x Rf (5 instead of 13) with a wider gain stage did not raise the margin.
+Not mended: fmc_stability is missed (41.9 degrees at ss_cold).
+
+Rf as the load: the held charge settles through the zero and slews
+------------------------------------------------------------------
+sh_step prints 1000 at every corner. Integrator 1 settles as a single pole of about 8 to 10 ns,
+which is 1/(pi fc) at the crossover of 30 to 40 MHz, and is 0.1 to 1.7% away at the end of the
+phase. Integrator 2 slews for about 35 ns and then overshoots by 6%: its gain stage idles at about
+2 uA against a 1.25 pF memory capacitor and a 0.2 V step. The plan's second stage at a fifth of the
+rebuilt cell's current does not count the slew current that the 5 pF memory capacitor needs,
+about 50 uA for 0.1 V in 10 ns. A wider gain stage with a lower gm_pair x Rf kept the margin and
+lowered the amplifier gain to 58 to 134, where Rin of integrator 2 reached 130 ohm. Not mended.
+
+Rf as the load: the pair's tail at 8 ib breaks the power budget
+---------------------------------------------------------------
+With the pair at four times the rebuilt cell's current (tail 8 ib, 112 uA) one integrator-1 S/H
+drew 755 uA at tt (sh_transfer), and the top level would have drawn about 2.6 mW. The tail is now
+4 ib, and the S/H draws 616 uA.
+
+Rf as the load, second attempt: margin met, settling and Rin lost
+-----------------------------------------------------------------
+In the first attempt the cells without the pins had 42 to 51 degrees of margin. The loop's phase
+at the crossover of the worst case (integrator 1, J, ss_cold, 56 MHz) split into about 26 degrees
+in the first stage, 14 in the gate pole, 14 in the zero's residue and the v1 node, and 87 in X.
+The cells with the pins kept more margin at the same crossover because the pin's 2 pF behind its
+steering switch gave X about 20 degrees of lead. The gate zero alone cannot give more, since the
+gate pole falls with the zero, and CM over the gate's capacitance is about 18 in effect.
+
+Three changes together gave 61.2 to 65.0 degrees over all nine cases at the three corners
+(fmc_loop, `signoff sim signoff/sidsm.toml fmc_loop --corner tt,ss_cold,ff_hot`):
+
+- Each cell puts 1 pF (32 x 32 um MIM) of X behind a triode NMOS of 1/0.5 um with its gate at
+  avdd, a quarter of that in integrator 2. Alone, an ideal 2 pF behind 1 kohm on each X raised
+  the worst case at ss_cold by 9 degrees in a scratch deck; 1 pF a cell behind 1/0.5 um gave 3
+  degrees more than behind 2/0.5 um.
+- Rf's gate diode MRG now has Rf's length (4/0.5 um at ib / 4 instead of 1/6 um at ib / 32), so
+  that it is weakly inverted and Rf tracks the pair. gm_pair x Rf went from 9.9 to 20.1 over the
+  corners to 7.5 to 12.5. Shortening Rf to 0.25 um instead lowered it at tt and ff_hot only
+  (9.9 and 6.4) and left it at 18.3 at ss_cold.
+- Rf is wider (5.75/0.5 um) with a TG of 8 and 16 um, and the zero resistors are 1.33/1 um. The
+  first-stage pole is at 197 to 334 MHz, 4.4 times the highest crossover at ss_cold.
+
+The cost is settling and Rin. The crossover at J - 90 uA with the pins fell to 21 to 29 MHz, and
+sh_step at tt, ss_cold and ff_hot now leaves integrator 1 7.0 to 10.0% and integrator 2 3.7 to
+11.1% from its final value at the end of the phase (0.1 to 1.7% and 6.6 to 8.5% before). The held
+value settles with a time constant of about 17 ns at tt, the closed-loop pole near the gate zero.
+With the zero resistors back at 2/1 um the crossover fell to 18 to 30 MHz at ss_cold and the margin
+to 59.6 degrees, so that does not help. The lower first-stage gain raised Rin: integrator 2 at
+J2 - 22 uA reaches 48.6, 30.9 and 79.7 ohm at tt, ss_cold and ff_hot. Longer PMOS mirrors in
+integrator 2 (1/1 um) with a narrower Rf brought ff_hot to 61.6 ohm and cost 6 degrees at ss_cold.
+In integrator 2 the second stage sets Rin: at ff_hot and J2 - 22 uA, M2 sits at 0.39 V against a
+saturation voltage of 0.30 V (gds 0.93 uS, against 0.16 uS in M3). Loads and gain stage twice as
+wide in integrator 2 brought Rin there to 49 ohm, but the first-stage pole fell to 148 MHz at
+ss_cold and the margin to 52.4 degrees, also with the zero resistors back at 0.5/1 um. Not mended:
+sh_settling and fmc_rin need a higher crossover and more second-stage gain, which this topology
+has not given together with the margin.
+
+Under mismatch, sh_transfer at tt gives 0.60, 1.17 and 1.12% over the three samples (0.136%
+nominal). The new devices shift every later draw, so these samples are not the draws of the first
+attempt. The X port's conductance is unchanged (69 uS at J + 90 uA at tt), and the error was not
+split by device group. A memory device of 24/2 um (6/2 um in integrator 2) at the same W/L brought
+that conductance to 54 uS at tt in a scratch deck, still over the 30 uS budget, and its gate's
+capacitance took the margin to 51.5 degrees and Rin to 82 ohm, so it was not kept. Not mended.
+
+With the second sizes the noise bench stops at tt: the operating point in phi1, with S/H-B held
+through 1 Gohm, fails through gmin and source stepping, and noise and noise_stretch get no figure
+(`signoff sim signoff/sidsm.toml noise --corner tt`). A scratch copy of that deck with the first
+sizes of fmc and the new fmc2 converged (71.8 nA sampled by S/H-A), and with the new fmc without
+CXR and MXR it failed again, so the change to Rf, MRG and the zero resistors moves the deck off
+its convergent path, as at ss_cold before. Not mended.
