@@ -293,3 +293,103 @@ status in the rebuilt cell of commit 3410272, which is not in the top level:
      - Benches on old ports.
      - Benches moved to the present cells.
      - fixed
+
+Review of the rebuilt memory cell's faults
+------------------------------------------
+
+The rebuilt cell of commit 3410272 was read again with short runs of one bench at one corner, and
+the revised plan once more by a reader who had no part in it. The fixes were built in the memory
+cell with Rf as the first-stage load (commits f4bd5c5 and 6d2a8a2, doc/design.rst), which is not in
+the top level. Status gives that cell's figures from `signoff sim` on the schematic, and what the
+top level shows where its own benches changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 9 28 24 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R25
+     - Rf between M2's drain and a diode-held gate conducted 0.1 to 0.99 uS, and the cascodes set
+       the gain (16 to 185) and Rin (8 to 113 ohm).
+     - serious
+     - Rf halves as the pair's differential load, each from a pair output to the midpoint cm of
+       two NMOS loads, in a well tied to cm, in series with a transmission gate of 20 times its
+       conductance.
+     - fmc_loop printing gm1, gm_pair_rf, the amplifier gain, rin_ohm and the margin
+     - built; gm_pair_rf 7.5 to 12.5 over the corners in integrator 1, fmc_rin missed
+       (48.6 ohm at tt, 79.7 at ff_hot in integrator 2)
+   * - R26
+     - The 0.5/0.13 um mirrors turned their threshold mismatch into 1.52 uA of offset at X, the
+       0.134 dc error.
+     - serious
+     - Mirrors out of the differential path (R25), X port at 30 uS or less at J + 90 uA, the
+       amplifier's offset at 2 mV sigma.
+     - sh_transfer with three mismatch samples, loop_step, dc_typical
+     - open: the X port holds 69 uS at tt, sh_transfer 0.60, 1.17 and 1.12% over the samples;
+       loop_step on the first cut 0.164 uA or less
+   * - R27
+     - Amplifier noise through the X admittance, 129 nA sampled per S/H.
+     - serious
+     - Rf load instead of mirrors, four times the pair current, the smallest X capacitance that
+       keeps the margin.
+     - noise at every corner with a breakdown by device group
+     - open: the Rf-load cell gave 6.75 nA at tt with its first sizes and no figure with its
+       second; the first cut 6.55, 6.37 and 6.79 nA
+   * - R28
+     - The noise bench let the holding S/H's gates sag through 1 Gohm, so the cell was measured
+       away from J.
+     - moderate
+     - The holding gates are tied to their sampled levels through noiseless 1 ohm, and the bench
+       prints the cell currents.
+     - noise (cell_a_ua and the other currents)
+     - done in the top level
+   * - R29
+     - A row of kind analog fails while a cell that its bench instantiates has no layout.
+     - serious
+     - The S/H benches include bias, clockgen and dump as fixtures that the configuration does
+       not list.
+     - sample_hold.toml rows on the layout
+     - not built; listed
+   * - R30
+     - The drawn S/H holds 719 transistors and 292 fF on X.
+     - serious
+     - Few fingers of up to 8 um, about 200 transistors, X under 50 fF and each gate under 20 fF.
+     - sample_hold.toml run time and extracted rows
+     - not built; listed
+   * - R31
+     - A crossover of 30 to 70 MHz cannot settle to 0.1% in 40 ns.
+     - serious
+     - Crossover about 60 MHz or more at J - 90 uA with the pin at the slowest corner, and a
+       zero resistor that follows gm1.
+     - sh_step at every corner, fmc_loop
+     - open: 21 to 29 MHz with the pins in the second sizing, sh_step prints 1000
+   * - R32
+     - The terms that no amplifier change removes came to about 67 nA at ff_hot.
+     - serious
+     - Split at ff_hot: memory and zero 40 nA, holding cell and the rest 35 nA, amplifier 25 nA.
+     - noise breakdown by device group
+     - open: first cut at ff_hot 31.7 and 33.3 nA for memory and zero, 36.2 nA for the holding
+       S/H (doc/design.rst, Noise of the first-cut cell)
+   * - R33
+     - Long loads pulled cm off, and Rf did not hold.
+     - serious
+     - Loads, M2 and M4 of one length, Rf's gate from a replica.
+     - fmc_loop at the corners
+     - built: loads, M2 and M4 at 1 um, Rf's gate on a weakly inverted diode from cm
+   * - R34
+     - Offset areas pulled the first stage's pole into the crossover band.
+     - serious
+     - First-stage pole at three times the highest crossover or more.
+     - fmc_stability
+     - met in the second sizing: 4.4 times at ss_cold, margin 61.2 to 65.0 deg
+   * - R35
+     - Rf alone does not hold over temperature, and the pair's tail was in triode at ss_cold.
+     - serious
+     - gm_pair x Rf is the printed figure, and the tail gets a headroom row.
+     - fmc_loop, the headroom table of doc/design.rst
+     - built: tail saturated with 25 mV to spare at ss_cold; gm_pair_rf 7.5 to 12.5
