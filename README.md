@@ -77,9 +77,13 @@ The cell is drawn in Magic Tcl (layout/sample_hold.tcl, `make layout`; `make lay
 doc/sample_hold_layout.png). signoff/sample_hold_drawn.toml judges the drawing with DRC, LVS
 against the same netlist without its wire-load estimates, the extraction and the half-size
 memory capacitor fault. The S/H rows stay on the schematic in signoff/sample_hold.toml, and the
-top level still simulates the schematics (see `signoff/pending`, sample_hold_drawn:spec). A rebuilt memory cell with its integrator-1 S/H drawn in Magic Tcl is kept in commit
-3410272 and described in doc/design.rst; it misses dc_typical under mismatch, so the top level
-keeps the first-cut cell.
+top level still simulates the schematics (see `signoff/pending`, sample_hold_drawn:spec).
+
+Two later memory cells are described in doc/design.rst and kept on main's history, and neither
+is in the top level. The rebuilt cell of commit 3410272 (drawn in Magic Tcl as well) misses
+dc_typical under mismatch. The cell with Rf as the first-stage load, in its second sizing at
+commit 6d2a8a2, meets fmc_stability at the three corners but misses sh_transmission under
+mismatch, sh_settling and fmc_rin, where the first cut meets sh_transmission.
 
 ## Results
 
@@ -161,7 +165,7 @@ loop_step has no mismatch at ss_cold and ff_hot, where the two halves are identi
 held current does not move. The dump was resized for the last two rows (doc/design.rst, Dump
 node loop).
 
-The rebuilt memory cell of commit 3410272 and its figures are described in doc/design.rst.
+The later memory cells and their figures are described in doc/design.rst.
 
 ## Set-up and use
 
