@@ -87,83 +87,74 @@ mismatch, sh_settling and fmc_rin, where the first cut meets sh_transmission.
 
 ## Results
 
-The top level carries the first-cut memory cell with the overlapping steering phases. Every
-transistor figure is from the schematic: leaf cells with the kit's junction areas and estimated
-wire loads. Model figures come from the real-number model with its block figures simulated on
-the same schematic at the same corner. The figures come from the sign-off run of `.ci/run` on a
-clean clone of commit bf53665. Rows with no value there (model_sndr and model_gain, whose
-ss_cold run stops) take their tt and ff_hot figures from the logs of that run's own model_sndr
-runs. Each entry is the worst over the row's inputs at that corner, and at tt also over the three
-fixed-seed mismatch samples where the row has them. The corners are tt (1.2 V, 27 C), ss_cold
-(ss, 1.14 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). Rows in
-`signoff/pending` are not met yet.
+The top level carries the first-cut memory cell with the overlapping steering phases and the
+resized dump. Every transistor figure is from the schematic: leaf cells with the kit's junction
+areas and estimated wire loads. Model figures come from the real-number model with its block
+figures simulated on the same schematic at the same corner. The figures come from the sign-off
+run of `.ci/run` on a clean clone of commit 203d392; the commits after it change documents and
+the texts of `signoff/pending` only. Each entry is the worst over the row's inputs at that
+corner, and at tt also over the three fixed-seed mismatch samples where the row has them. The
+corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors and capacitors wcs) and
+ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` are not met yet.
 
 | row | bench.figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | dc_typical | modulator_dc.mean_error, 3 mismatch samples | 0.02 max | 0.0042 | | | met |
-| dc_corners | modulator_dc.mean_error | 0.02 max | 0.0008 | 0.0315 | 0.0005 | missed at ss_cold |
-| analog_power | modulator_dc.analog_power_mw | 2.5 mW max | 1.92 | | | met |
-| sh_transmission | sh_transfer.error_pct | 0.5% max | 0.025 | 0.074 | 0.0013 | met on the schematic |
+| dc_corners | modulator_dc.mean_error | 0.02 max | 0.0007 | 0.0317 | 0.0007 | missed at ss_cold |
+| analog_power | modulator_dc.analog_power_mw | 2.5 mW max | 1.91 | | | met |
+| sh_transmission | sh_transfer.error_pct, 3 mismatch samples at tt | 0.5% max | 0.021 | 0.079 | 0.021 | met on the schematic |
 | sh_settling | sh_step.settle_ns | 40 ns max | 1000 | 1000 | 1000 | missed (the band is never entered) |
-| quantizer_resolve | quantizer.resolve_ns | 20 ns max | 0.86 | 1.07 | 0.79 | met |
-| noise | noise.inband_na | 6 nA max (4 stretch) | 6.89 | 6.59 | 8.19 | missed |
-| fmc_stability | fmc_loop.phase_margin_deg | 60 deg min | 65.0 | 54.7 | 52.6 | missed at ss_cold and ff_hot |
-| bias_startup | bias_startup.settle_us, 10 ns and 10 us ramps | 5 us max | 2.28 | 5.87 | 1.70 | missed at ss_cold, 10 us ramp |
-| model_sndr | model_sndr.sndr_db (model) | 64 dB min (69 stretch at tt) | 66.91 | not measured | 65.20 | met at tt and ff_hot, no figure at ss_cold |
-| agreement | modulator_dc.agreement (model against schematic) | 0.01 max | 0.0006 | 0.0319 | 0.0007 | missed at ss_cold |
+| quantizer_resolve | quantizer.resolve_ns | 20 ns max | 1.19 | 1000 | 1.23 | missed at ss_cold |
+| noise | noise.inband_na | 6 nA max (4 stretch) | 6.55 | 6.37 | 6.79 | missed |
+| fmc_stability | fmc_loop.phase_margin_deg | 60 deg min | 64.7 | 54.6 | 52.6 | missed at ss_cold and ff_hot |
+| bias_startup | bias_startup.settle_us, 10 ns and 10 us ramps | 5 us max | 2.09 | 5.87 | 1.50 | missed at ss_cold, 10 us ramp |
+| model_sndr | model_sndr.sndr_db (model) | 64 dB min (69 stretch at tt) | 67.49 | 40.04 | 67.44 | missed at ss_cold |
+| agreement | modulator_dc.agreement (model against schematic) | 0.01 max | 0.0004 | 0.0320 | 0.0012 | missed at ss_cold |
 | decimator_bench | decimator_bench.failures (RTL) | 0 max | 0 | | | met |
 | decimator_reset | decimator_reset.unknown_outputs (RTL) | 0 max | 0 | | | met |
 | flow_setup | decimator_flow.setup_slack_ns, slow and fast, 5% derate | 0 ns min | 19.07 | | | met |
 | flow_hold | decimator_flow.hold_slack_ns, slow and fast, 5% derate | 0 ns min | 0.195 | | | met |
 | flow_route | decimator_flow.route_violations | 0 max | 0 | | | met |
-| model_gain (own) | model_sndr.gain_error_pct (model) | 1% max | 0.51 | not measured | 0.65 | met at tt and ff_hot, no figure at ss_cold |
+| model_gain (own) | model_sndr.gain_error_pct (model) | 1% max | 0.52 | 8.23 | 0.89 | missed at ss_cold |
 | fmc_rin (own) | fmc_loop.rin_ohm | 30 ohm max | 30.7 | 24.8 | 74.0 | missed at tt and ff_hot |
 | dac_full_scale (own) | dac.fs_error_pct | 1% max | 0.26 | 0.37 | 0.10 | met |
 | dac_compliance (own) | dac.compliance_pct | 0.1% max | 0.101 | 0.088 | 0.104 | missed at tt and ff_hot |
-| pin_swing (own) | modulator_dc.pin_swing_mv | 20 mV max | 35.8 | 90.6 | 104.0 | missed |
+| pin_swing (own) | modulator_dc.pin_swing_mv | 20 mV max | 44.8 | 91.4 | 46.2 | missed |
+| loop_step (own) | loop_step.step_ua, 3 mismatch samples at tt | 0.3 uA max | 0.164 | | | met |
+| dump_stability (own) | dump_loop.phase_margin_deg | 60 deg min | 67.2 | 65.1 | 92.6 | met |
+| dump_current (own) | dump_loop.dump_ua | 40 uA max | 36.8 | 35.5 | 38.4 | met |
 
 The decimator rows are judged once: the benches are logic simulations, and the flow times its
-own slow and fast Liberty corners. At ss_cold the integrator-1 S/H passes no more than about
-67 uA, the cubic that the model fits over +-100 uA comes out expanding, and the model's
-integrator 1 runs away, so model_sndr finds no tone and stops.
+own slow and fast Liberty corners. loop_step runs with mismatch at tt only, because without it
+the two halves are identical and the held current does not move. At ss_cold the integrator-1
+S/H passes no more than about 65 uA, and the cubic that the model fits over +-100 uA does not
+hold past that, so the model's loop leaves its range there (sh_range in `signoff/pending`). The
+quantizer bench takes its bias from the bias block, and at ss_cold S/H-A2 keeps about 1% of the
+-20 uA step past its phase, which reaches the comparator with the wrong sign.
 
-sh_transfer also prints the error over integrator 1's +-90 uA: 0.085% at tt, 2.2% at ss_cold and
-0.025% at ff_hot. sh_step reads the held charge on the memory capacitors against the final value
-of a window four phases long; at the end of the phase the first-cut cell is still 0.52% (the
--20 to +20 uA step), 5.1% (the 48 uA steps) and 15% (integrator 2) from it at tt. At tt and
-+0.25 of full scale the avdd current splits as follows (modulator_dc, same run as the table):
+sh_transfer also prints the error over integrator 1's +-90 uA: 0.083% at tt, 7.7% at ss_cold and
+0.017% at ff_hot. sh_step reads the held charge on the memory capacitors against the final value
+of a window four phases long; the first-cut cell does not enter the 0.1% band within its phase
+at any corner. At tt and +0.25 of full scale the avdd current splits as follows (modulator_dc,
+same run as the table):
 
 | block | avdd current (uA) |
 |---|---|
 | integrator 1 | 1102 |
 | integrator 2 | 283 |
 | dac1 and dac2 | 68 |
-| dump | 49 |
+| dump | 37 |
 | comparator | 41 |
 | bias | 59 |
-| total (1.92 mW) | 1602 |
+| total (1.91 mW) | 1589 |
 
 The noise figure is an estimate from .noise with kT/C folding: the sampled variance of S/H-A1
 and S/H-B1 in their sampling states, times 2 BW/fs, plus the continuous in-band noise that dac1,
-its bias and the pin sources put into the summing node.
-
-The rows below were added after that run, and their figures come from `signoff sim` on the
-schematic (commit noted in `signoff/pending` where a row is missed). The noise bench now ties
-the holding S/H's gates to their sampled levels, so that each cell is measured near J (it prints
-the memory currents), and writes a breakdown by device group into noise_breakdown.txt, which
-doc/design.rst tabulates. dump_loop opens the dump's loops on a copy of its netlist that
-`make netlists` writes into build/bench/ with the gates of M6, M7 and M8 on ports of their own.
-
-| row | bench.figure | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| noise, corrected bench | noise.inband_na | 6 nA max | 6.55 | 6.37 | 6.79 | missed |
-| loop_step (own) | loop_step.step_ua, 3 mismatch samples at tt | 0.3 uA max | 0.164 | 0 | 0 | met |
-| dump_stability (own) | dump_loop.phase_margin_deg | 60 deg min | 67.2 | 65.1 | 92.6 | met |
-| dump_current (own) | dump_loop.dump_ua | 40 uA max | 36.8 | 35.5 | 38.4 | met |
-
-loop_step has no mismatch at ss_cold and ff_hot, where the two halves are identical and the
-held current does not move. The dump was resized for the last two rows (doc/design.rst, Dump
-node loop).
+its bias and the pin sources put into the summing node. The noise bench ties the holding S/H's
+gates to their sampled levels, so that each cell is measured near J (it prints the memory
+currents), and writes a breakdown by device group into noise_breakdown.txt, which doc/design.rst
+tabulates. dump_loop opens the dump's loops on a copy of its netlist that `make netlists` writes
+into build/bench/ with the gates of M6, M7 and M8 on ports of their own.
 
 The later memory cells and their figures are described in doc/design.rst.
 
@@ -178,7 +169,7 @@ listed in `signoff/pending`.
 
 The main job runs the whole modulator at the typical corner at +0.25 of full scale, and the
 model beside it with its block figures from the same corner, and prints the mean error, the
-analog power and the agreement of the two (0.0008, 1.92 mW and 0.0006 in the run above):
+analog power and the agreement of the two (0.0007, 1.91 mW and 0.0004 in the run above):
 
     make run
 
@@ -204,8 +195,8 @@ runs sh_transfer at tt, ss_cold and ff_hot, one after the other (about 2 CPU-min
 draws the S/H transfer error into doc/sh_transfer_error.png. It then runs model_sndr at tt and
 draws the model's output spectrum into doc/model_spectrum.png from its decimated words.
 
-`make run` takes about 25 minutes, and the sign-off runs in `make check` about 92 minutes on
-8 cores.
+`make run` takes about 10 minutes when its looser first run finishes and about 35 when it is
+rerun, and the sign-off runs in `make check` about 64 minutes on 8 cores.
 
 The Python packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib, from PyPI) are installed
 into a virtual environment, build/venv, which `make venv` creates and every target that needs
@@ -251,19 +242,21 @@ row.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit bf53665 with 8 cores took 92 minutes of wall time and
-614 CPU-minutes, nearly all of it in the sidsm sign-off run (81 minutes for its rows and 8.5 for
-its faults). Most of it went into the 18 whole-circuit runs of modulator_dc at 20 to 31
-CPU-minutes each and the six start-up cases at about 14 each.
+`.ci/run` on a clean clone of commit 203d392 with 8 cores took 64 minutes of wall time and
+419 CPU-minutes (25066 s user and 83 s system, `/usr/bin/time`), against 92 minutes and 614
+CPU-minutes for commit bf53665. Another job ran two ngspice processes on the machine for its first
+8 minutes. The sidsm rows took 53 minutes of it and its faults 8.5, the sample-and-hold run 2
+minutes and the drawn cell's checks under a minute.
 
-modulator_dc now runs its transistor deck at reltol 1e-3 with chgtol 1e-13 and reruns it at the
-sign-off reltol of 1e-4 only after a time-step stop (Design failures, Looser tolerances with a
-rerun after a stop). A first run that finishes took 6 to 9 CPU-minutes, against 21 to 35 at reltol
-1e-4, and one that stops adds the part that it ran to a baseline run. Four of the first nine such
-runs stopped late, and the nine took about three quarters of the time of runs at reltol
-1e-4. bias_startup runs its working-point reference for 1 us instead of 2. `.ci/run` has not been
-timed since. The table gives each bench's CPU time at tt, measured with `/usr/bin/time` around
-`signoff sim signoff/sidsm.toml BENCH --corner tt -j 1` (user and system time).
+modulator_dc runs its transistor deck at reltol 1e-3 with chgtol 1e-13 and reruns it at the
+sign-off reltol of 1e-4 only after a time-step stop (doc/failures.rst, Looser tolerances with a
+rerun after a stop). It prints the tolerances that gave its figures. In that run 12 of the 18
+first runs finished in 6.7 to 9.2 CPU-minutes, and 6 stopped after 1.5 to 7.2 CPU-minutes and
+were rerun in 23.8 to 26.0. The 18 runs took about 290 CPU-minutes with the model's
+characterisation (about 2 CPU-minutes in each of the 9 runs without mismatch), of which the
+reruns took about 150. bias_startup runs its working-point reference for 1 us instead of 2. The
+table gives each bench's CPU time at tt, measured with `/usr/bin/time` around `signoff sim
+signoff/sidsm.toml BENCH --corner tt -j 1` (user and system time).
 
 | bench | CPU s | commit | runs |
 |---|---|---|---|
@@ -285,11 +278,12 @@ timed since. The table gives each bench's CPU time at tt, measured with `/usr/bi
 A whole sign-off run holds 18 modulator_dc runs (three inputs at each corner and three mismatch
 samples of each input at tt, the model only without mismatch), six start-up cases and the short
 benches at each corner. The aim is 10 CPU-minutes a whole-circuit run and about 200 for the
-whole of `.ci/run`, and `signoff/pending` lists what is still over (run_time).
+whole of `.ci/run`, so that CI also lands on a machine with 2 cores; at 419 CPU-minutes it would
+take about 3.5 hours there, and `signoff/pending` lists it (run_time).
 
 ## Status
 
 The modulator is built with its first-cut memory cell, together with the sinc3 decimator, the
-real-number model with its characterisation, and the datasheet. The rebuilt memory cell is not
-in the top level, and the drawn S/H passes DRC and LVS but its extracted rows are not run. Every
-row that is not met stands in `signoff/pending` with its reason.
+real-number model with its characterisation, and the datasheet. The two later memory cells are
+not in the top level, and the drawn S/H of the first cut passes DRC and LVS but its extracted
+rows are not run. Every row that is not met stands in `signoff/pending` with its reason.
