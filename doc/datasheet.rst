@@ -168,7 +168,7 @@ ff_hot  ff      1.32 V 85 C   bcs
 Each entry is the worst over the row's inputs at that corner, and at tt also over three
 fixed-seed mismatch samples where the row has them. Unless the row says otherwise, a figure comes
 from the schematic (leaf cells with the kit's junction areas and estimated wire loads) in the
-sign-off run of ``.ci/run`` on a clean clone of commit bf53665, configuration sidsm. Model
+sign-off run of ``.ci/run`` on a clean clone of commit 203d392, configuration sidsm. Model
 figures come from the real-number model with its block figures simulated on the same schematic
 at the same corner. Rows marked
 (own) are the project's own rows, which the specification does not set. A stretch row gates
@@ -179,42 +179,45 @@ nothing.
    :widths: 12, 18, 8, 8, 8, 8, 12, 26
 
    "dc_typical", "modulator_dc.mean_error at -0.25, 0, +0.25 FS, 3 mismatch samples", "0.02 max", "0.0042", "", "", "schematic", "met"
-   "dc_corners", "modulator_dc.mean_error at -0.25, 0, +0.25 FS", "0.02 max", "0.0008", "0.0315", "0.0005", "schematic", "missed at ss_cold"
-   "analog_power", "modulator_dc.analog_power_mw", "2.5 mW max", "1.92", "", "", "schematic", "met"
-   "sh_transmission", "sh_transfer.error_pct over ±20 uA, extracted S/H", "0.5% max", "0.025", "0.074", "0.0013", "schematic", "met on the schematic, not measured on the extracted layout"
+   "dc_corners", "modulator_dc.mean_error at -0.25, 0, +0.25 FS", "0.02 max", "0.0007", "0.0317", "0.0007", "schematic", "missed at ss_cold"
+   "analog_power", "modulator_dc.analog_power_mw", "2.5 mW max", "1.91", "", "", "schematic", "met"
+   "sh_transmission", "sh_transfer.error_pct over ±20 uA, extracted S/H", "0.5% max", "0.021", "0.079", "0.021", "schematic", "met on the schematic, not measured on the extracted layout"
    "sh_settling", "sh_step.settle_ns, extracted S/H", "40 ns max", "1000", "1000", "1000", "schematic", "missed at every corner, not measured on the extracted layout"
-   "quantizer_resolve", "quantizer.resolve_ns, ±200 nA", "20 ns max", "0.86", "1.07", "0.79", "schematic", "met"
-   "noise", "noise.inband_na, estimate from .noise with kT/C folding", "6 nA max", "6.89", "6.59", "8.19", "schematic", "missed at every corner"
-   "noise_stretch", "noise.inband_na (stretch)", "4 nA max", "6.89", "6.59", "8.19", "schematic", "missed at every corner"
-   "fmc_stability", "fmc_loop.phase_margin_deg", "60 deg min", "65.0", "54.7", "52.6", "schematic", "missed at ss_cold and ff_hot"
-   "bias_startup", "bias_startup.settle_us, 10 ns and 10 us ramps", "5 us max", "2.28", "5.87", "1.70", "schematic", "missed at ss_cold (10 us ramp)"
-   "model_sndr", "model_sndr.sndr_db, 20 uA at 2.96875 kHz", "64 dB min", "66.91", "", "65.20", "model", "met at tt and ff_hot, not measured at ss_cold (the model runs away there)"
-   "model_sndr_stretch", "model_sndr.sndr_db (stretch)", "69 dB min at tt", "66.91", "", "", "model", "missed"
-   "agreement", "modulator_dc.agreement at -0.25, 0, +0.25 FS", "0.01 max", "0.0006", "0.0319", "0.0007", "model and schematic", "missed at ss_cold"
+   "quantizer_resolve", "quantizer.resolve_ns, ±200 nA", "20 ns max", "1.19", "1000", "1.23", "schematic", "missed at ss_cold (S/H-A2 settling)"
+   "noise", "noise.inband_na, estimate from .noise with kT/C folding", "6 nA max", "6.55", "6.37", "6.79", "schematic", "missed at every corner"
+   "noise_stretch", "noise.inband_na (stretch)", "4 nA max", "6.55", "6.37", "6.79", "schematic", "missed at every corner"
+   "fmc_stability", "fmc_loop.phase_margin_deg", "60 deg min", "64.7", "54.6", "52.6", "schematic", "missed at ss_cold and ff_hot"
+   "bias_startup", "bias_startup.settle_us, 10 ns and 10 us ramps", "5 us max", "2.09", "5.87", "1.50", "schematic", "missed at ss_cold (10 us ramp)"
+   "model_sndr", "model_sndr.sndr_db, 20 uA at 2.96875 kHz", "64 dB min", "67.49", "40.04", "67.44", "model", "missed at ss_cold (the model leaves the S/H range there)"
+   "model_sndr_stretch", "model_sndr.sndr_db (stretch)", "69 dB min at tt", "67.49", "", "", "model", "missed"
+   "agreement", "modulator_dc.agreement at -0.25, 0, +0.25 FS", "0.01 max", "0.0004", "0.0320", "0.0012", "model and schematic", "missed at ss_cold"
    "decimator_bench", "decimator_bench.failures", "0 max", "0", "", "", "RTL", "met"
    "decimator_reset", "decimator_reset.unknown_outputs", "0 max", "0", "", "", "RTL", "met"
    "flow_setup", "decimator_flow.setup_slack_ns, slow and fast, 5% derate", "0 ns min", "19.07", "", "", "routed decimator", "met"
    "flow_hold", "decimator_flow.hold_slack_ns, slow and fast, 5% derate", "0 ns min", "0.195", "", "", "routed decimator", "met"
    "flow_route", "decimator_flow.route_violations", "0 max", "0", "", "", "routed decimator", "met"
-   "model_gain (own)", "model_sndr.gain_error_pct against 2^21 x 20/28", "1% max", "0.51", "", "0.65", "model", "met at tt and ff_hot, not measured at ss_cold"
+   "model_gain (own)", "model_sndr.gain_error_pct against 2^21 x 20/28", "1% max", "0.52", "8.23", "0.89", "model", "missed at ss_cold"
    "fmc_rin (own)", "fmc_loop.rin_ohm", "30 ohm max", "30.7", "24.8", "74.0", "schematic", "missed at tt and ff_hot"
    "dac_full_scale (own)", "dac.fs_error_pct against 2 iref", "1% max", "0.26", "0.37", "0.10", "schematic", "met"
    "dac_compliance (own)", "dac.compliance_pct at vx ± 50 mV", "0.1% max", "0.101", "0.088", "0.104", "schematic", "missed at tt and ff_hot"
-   "pin_swing (own)", "modulator_dc.pin_swing_mv", "20 mV max", "35.8", "90.6", "104.0", "schematic", "missed at every corner"
+   "pin_swing (own)", "modulator_dc.pin_swing_mv", "20 mV max", "44.8", "91.4", "46.2", "schematic", "missed at every corner"
+   "loop_step (own)", "loop_step.step_ua, zero input, 3 mismatch samples", "0.3 uA max", "0.164", "", "", "schematic", "met"
+   "dump_stability (own)", "dump_loop.phase_margin_deg", "60 deg min", "67.2", "65.1", "92.6", "schematic", "met"
+   "dump_current (own)", "dump_loop.dump_ua", "40 uA max", "36.8", "35.5", "38.4", "schematic", "met"
 
 Notes on the table:
 
 - Noise is an estimate from .noise with kT/C folding, because ngspice has no periodic noise
   analysis and its devices are silent in transient.
-- model_sndr and model_gain have no value in that run as a whole, because the model's run at
-  ss_cold stops. Their tt and ff_hot figures are those that the run's own model_sndr runs printed.
-  At ss_cold the integrator-1 S/H passes no more than about 67 uA, the cubic fitted over ±100 uA
-  comes out expanding, and the model's integrator 1 runs away, so no tone is found.
+- At ss_cold the integrator-1 S/H passes no more than about 65 uA, and the cubic that the model
+  fits over ±100 uA does not hold past that, so the model's loop leaves its range and
+  model_sndr and model_gain miss there.
+- quantizer_resolve takes its bias from the bias block. At ss_cold S/H-A2 keeps about 1% of the
+  -20 uA step past its phase, and the copy reaches the comparator with the wrong sign.
 - The decimator rows are judged once. The benches are logic simulations, and the flow times the
   routed decimator at the slow and fast Liberty corners with a 5% derate in one run.
 - sh_settling prints 1000 when the held charge never enters the 0.1% band within its phase. At
-  the end of the phase at tt the first-cut cell is still 0.52% (the -20 to +20 uA step), 5.1%
-  (the 48 uA steps to ±89 uA) and 15% (integrator 2) from its final value.
+  the end of the phase the first-cut cell is still outside the band at every corner.
 - The sample-and-hold's own configuration (sample_hold) judges sh_transmission with three
   mismatch samples at tt, and meets it on the schematic (see the sign-off run for the three
   samples).
@@ -226,7 +229,7 @@ Notes on the table:
   wiring on the X node is the suspect. The later layout has not been simulated.
 - Every row that is not met stands in signoff/pending with its reason.
 
-At tt and +0.25 FS the avdd current of 1602 uA (1.92 mW) splits as follows (modulator_dc, same
+At tt and +0.25 FS the avdd current of 1589 uA (1.91 mW) splits as follows (modulator_dc, same
 run):
 
 ============== ==========
@@ -235,7 +238,7 @@ block          avdd (uA)
 integrator 1   1102
 integrator 2   283
 dac1 and dac2  68
-dump           49
+dump           37
 comparator     41
 bias           59
 ============== ==========
