@@ -245,7 +245,8 @@ row.
 `.ci/run` on a clean clone of commit 203d392 with 8 cores took 64 minutes of wall time and
 419 CPU-minutes (25066 s user and 83 s system, `/usr/bin/time`), against 92 minutes and 614
 CPU-minutes for commit bf53665. Another job ran two ngspice processes on the machine for its first
-8 minutes. The sidsm rows took 53 minutes of it and its faults 8.5, the sample-and-hold run 2
+8 minutes. A second run, on commit 2158b77 on an idle machine, took 57.5 minutes and 379
+CPU-minutes and exited 0. The sidsm rows took 53 minutes of it and its faults 8.5, the sample-and-hold run 2
 minutes and the drawn cell's checks under a minute.
 
 modulator_dc runs its transistor deck at reltol 1e-3 with chgtol 1e-13 and reruns it at the
