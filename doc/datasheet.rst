@@ -181,7 +181,7 @@ nothing.
    "dc_typical", "modulator_dc.mean_error at -0.25, 0, +0.25 FS, 3 mismatch samples", "0.02 max", "0.0042", "", "", "schematic", "met"
    "dc_corners", "modulator_dc.mean_error at -0.25, 0, +0.25 FS", "0.02 max", "0.0007", "0.0317", "0.0007", "schematic", "missed at ss_cold"
    "analog_power", "modulator_dc.analog_power_mw", "2.5 mW max", "1.91", "", "", "schematic", "met"
-   "sh_transmission", "sh_transfer.error_pct over ±20 uA, extracted S/H", "0.5% max", "0.021", "0.079", "0.021", "schematic", "met on the schematic, not measured on the extracted layout"
+   "sh_transmission", "sh_transfer.error_pct over ±20 uA, extracted S/H", "0.5% max", "0.021", "0.079", "0.021", "schematic", "met on the schematic, fails on the drawn cell at every corner"
    "sh_settling", "sh_step.settle_ns, extracted S/H", "40 ns max", "1000", "1000", "1000", "schematic", "missed at every corner, not measured on the extracted layout"
    "quantizer_resolve", "quantizer.resolve_ns, ±200 nA", "20 ns max", "1.19", "1000", "1.23", "schematic", "missed at ss_cold (S/H-A2 settling)"
    "noise", "noise.inband_na, estimate from .noise with kT/C folding", "6 nA max", "6.55", "6.37", "6.79", "schematic", "missed at every corner"
@@ -221,12 +221,9 @@ Notes on the table:
 - The sample-and-hold's own configuration (sample_hold) judges sh_transmission with three
   mismatch samples at tt, and meets it on the schematic (see the sign-off run for the three
   samples).
-- Both S/H rows are specified on the extracted cell, and neither has been measured there. The
-  extracted cell holds 719 transistors (one a finger) against the schematic's 69, and an
-  extracted sh_transfer run at tt was on course for about 36 CPU-minutes against the 30 that a
-  run may take. The one extracted run that finished, on the layout of commit 10887fa, gave 6.2 to
-  7.1% at tt over three mismatch samples. Every sample lost about 5% of the signal, and the
-  wiring on the X node is the suspect. The later layout has not been simulated.
+- Both S/H rows are specified on the extracted cell. The drawn cell fails sh_transmission at
+  every corner, because its sampling clock s is wired past both memory gates and the half-size
+  dummy switch does not cancel that coupling. sh_settling has not been run on it.
 - Every row that is not met stands in signoff/pending with its reason.
 
 At tt and +0.25 FS the avdd current of 1589 uA (1.91 mW) splits as follows (modulator_dc, same
@@ -258,6 +255,8 @@ LVS against the schematic          88 devices and 15 ports match
 extraction                         4356 fF of wiring, capacitance only
 planted fault (memory capacitor    caught by LVS
 at half size)
+sh_transmission on the extraction  fails at every corner (sampling clock coupled onto
+                                   the memory gates)
 ================================== ====================================================
 
 .. image:: sample_hold_layout.png

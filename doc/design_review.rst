@@ -393,3 +393,9 @@ top level shows where its own benches changed.
      - gm_pair x Rf is the printed figure, and the tail gets a headroom row.
      - fmc_loop, the headroom table of doc/design.rst
      - built: tail saturated with 25 mV to spare at ss_cold; gm_pair_rf 7.5 to 12.5
+   * - R36
+     - The drawn S/H couples s onto both memory gates far more than onto sb.
+     - serious
+     - Wire s clear of the memory gates.
+     - sh_transfer on the extracted cell
+     - open; fails at every corner (sample_hold:spec:sh_transmission)

@@ -218,10 +218,16 @@ Drawn S/H loses about 5% of its signal
 With the first drawing of the integrator-1 S/H (commit 10887fa), sh_transfer on the extracted
 cell gave 7.14, 6.20 and 6.38% over the three mismatch samples at tt, where the schematic gave
 0.034 to 0.056% (signoff sim on the circuit of commit dcf1e16). Every sample lost about 5% of
-the signal, so the wiring rather than mismatch is the suspect: x carried 292 fF against its 10 fF estimate and each memory gate about 300 fF. The
-next drawing moved the memory cascodes beside the memory pair and kept the two gate columns
-apart, which brought x to about 250 fF, nm from 200 to 72 fF and the gate coupling from 79 to
-35 fF by extraction. It was not simulated to the end (next entry), so the cause is still open.
+the signal. The next drawing, the present layout/sample_hold.tcl, moved the memory cascodes
+beside the memory pair and kept the two gate columns apart, which brought x from 292 to about
+250 fF, nm from 200 to 72 fF and the gate coupling from 79 to 35 fF by extraction, and it still
+fails sh_transmission at every corner, with the held current always the smaller. The cause is the
+sampling clock, not the wiring on x: the extraction couples s onto both memory gates far more
+than onto sb, so the half-size dummy switch cancels little of it. The falling edge of s steps each
+memory gate, the current step is gm times that, and gm follows the held current, so the step is
+a gain error of about the gate step over the memory device's overdrive. This was found with the
+extracted cell in integrator 1, with bias, clockgen and the dump as schematics. Not mended: s has
+to be wired clear of the memory gates, or sb beside them with the same coupling.
 
 Extracted S/H outlasts a run
 ----------------------------

@@ -33,7 +33,7 @@ The top cell is `sidsm` (spice/sidsm.spice).
 |---|---|---|
 | avdd, avss | supply | analog supply, 1.14 to 1.32 V |
 | dvdd, dvss | supply | clock generator, register and DAC drivers (corner parameter dvdd) |
-| iinp, iinn | in | current i into iinp and -i into iinn, abs(i) up to 20 uA, both pins held at vx |
+| iinp, iinn | in | current i into iinp and -i into iinn, abs(i) up to 20 uA, both pins near vx (pin_swing) |
 | iref | in | 14 uA into the pin from the host's reference, which sets full scale (±28 uA) |
 | phi1, phi2 | in | non-overlapping 10.24 MHz phases at dvdd levels |
 | rst | in | active high for at least 4 periods, clears the register and starts both integrators from zero |
@@ -102,7 +102,7 @@ ff_hot (ff, 1.32 V, 85 C, bcs). Rows in `signoff/pending` are not met yet.
 | dc_typical | modulator_dc.mean_error, 3 mismatch samples | 0.02 max | 0.0042 | | | met |
 | dc_corners | modulator_dc.mean_error | 0.02 max | 0.0007 | 0.0317 | 0.0007 | missed at ss_cold |
 | analog_power | modulator_dc.analog_power_mw | 2.5 mW max | 1.91 | | | met |
-| sh_transmission | sh_transfer.error_pct, 3 mismatch samples at tt | 0.5% max | 0.021 | 0.079 | 0.021 | met on the schematic |
+| sh_transmission | sh_transfer.error_pct, 3 mismatch samples at tt | 0.5% max | 0.021 | 0.079 | 0.021 | met on the schematic, fails on the drawn cell at every corner |
 | sh_settling | sh_step.settle_ns | 40 ns max | 1000 | 1000 | 1000 | missed (the band is never entered) |
 | quantizer_resolve | quantizer.resolve_ns | 20 ns max | 1.19 | 1000 | 1.23 | missed at ss_cold |
 | noise | noise.inband_na | 6 nA max (4 stretch) | 6.55 | 6.37 | 6.79 | missed |
