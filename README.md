@@ -287,4 +287,5 @@ take about 3.5 hours there, and `signoff/pending` lists it (run_time).
 The modulator is built with its first-cut memory cell, together with the sinc3 decimator, the
 real-number model with its characterisation, and the datasheet. The two later memory cells are
 not in the top level, and the drawn S/H of the first cut passes DRC and LVS but fails
-sh_transmission on its extraction at every corner. Every row that is not met stands in `signoff/pending` with its reason.
+sh_transmission on its extraction at every corner. Every row that is not met stands in
+`signoff/pending` with its reason.
