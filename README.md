@@ -247,7 +247,11 @@ row.
 CPU-minutes for commit bf53665. Another job ran two ngspice processes on the machine for its first
 8 minutes. A second run, on commit 2158b77 on an idle machine, took 57.5 minutes and 379
 CPU-minutes and exited 0. The sidsm rows took 53 minutes of it and its faults 8.5, the sample-and-hold run 2
-minutes and the drawn cell's checks under a minute.
+minutes and the drawn cell's checks under a minute. The latest run, on a clean clone of commit
+a68a65a beside a copy of the shared documents on an idle machine, took 74 minutes and 486
+CPU-minutes (29079 s user and 104 s system) and exited 0. The sidsm rows took 61 minutes of it
+and its faults 10. Its modulator_dc reruns took 26.3 to 30.3 CPU-minutes each, against 23.8 to
+26.0 in the run of 203d392, and its 12 first runs that finished took 7.2 to 9.6.
 
 modulator_dc runs its transistor deck at reltol 1e-3 with chgtol 1e-13 and reruns it at the
 sign-off reltol of 1e-4 only after a time-step stop (doc/failures.rst, Looser tolerances with a
@@ -279,8 +283,9 @@ signoff/sidsm.toml BENCH --corner tt -j 1` (user and system time).
 A whole sign-off run holds 18 modulator_dc runs (three inputs at each corner and three mismatch
 samples of each input at tt, the model only without mismatch), six start-up cases and the short
 benches at each corner. The aim is 10 CPU-minutes a whole-circuit run and about 200 for the
-whole of `.ci/run`, so that CI also lands on a machine with 2 cores; at 419 CPU-minutes it would
-take about 3.5 hours there, and `signoff/pending` lists it (run_time).
+whole of `.ci/run`, so that CI also lands on a machine with 2 cores; at 419 to 486 CPU-minutes it
+would take 3.5 to 4 hours there, and on 8 cores it runs past the 60 minutes allowed, so
+`signoff/pending` lists it (run_time).
 
 ## Status
 
